@@ -1,0 +1,27 @@
+cg_a: range A conversion gain per sideband, 100 mV peak differential tone at IF/32, IF 367.6 MHz
+.param fif = 367.6e6
+.param rsel = 0
+.param vin = 0.1
+.include $ROOT/benches/mixer_fixture.spice
+
+* tone starts from zero two IF periods after reset release
+vbp bbp_s cm sin(0 {vin/2} {fif/32} {trel+2*tif})
+vbn cm bbn_s sin(0 {vin/2} {fif/32} {trel+2*tif})
+
+.save v(out_p) v(out_n) v(bb_p) v(bb_n)
+
+.control
+set num_threads=1
+* 32 IF periods from 4 IF periods on, 128 samples a period; literal times as in hr_a
+tran 2.125272034820457e-11 9.793253536452667e-08 1.088139281828074e-08 2.125272034820457e-11
+linearize v(out_p) v(out_n) v(bb_p) v(bb_n)
+let outp = v(out_p)
+let outn = v(out_n)
+let bbp = v(bb_p)
+let bbn = v(bb_n)
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata cg.txt outp outn bbp bbn
+.endc
+.end
