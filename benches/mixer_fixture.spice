@@ -8,7 +8,7 @@
 .param tclk = {tif/4}
 .param tedge = {0.075*tclk}
 .param trel = {2.25*tclk}
-.param kcm = {0.9 - 0.15*rsel}
+.param kcm = {0.9 - 0.2*rsel}
 
 * supply and bias
 vdd vdd 0 {vdd}
@@ -26,7 +26,7 @@ vrst rst_s 0 pwl(0 0 {trel} 0 {trel+tedge} {vdd})
 rrst rst_s rst_n 50
 
 * baseband common mode sits a fixed offset below vdd, as the fold nodes do: 0.90 V in range A
-* and 0.75 V in range B, where both the input and switch Vgs are about 0.1 V smaller
+* and 0.70 V in range B, where both the input and switch Vgs are about 0.1 V smaller
 vcm cm 0 {vdd-kcm}
 rbp bbp_s bb_p 200
 rbn bbn_s bb_n 200

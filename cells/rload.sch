@@ -4,18 +4,18 @@ K {}
 V {}
 S {}
 E {}
-T {Range A load, 10 strips w=2u l=8u, about 360 ohm, drop near 0.22 V at 0.6 mA} 0 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 0 200 0 0 {name=RLP w=2e-6 l=8e-6 model=rsil body=vss spiceprefix=X b=9 m=1}
+T {Range A load, 9 strips w=2u l=8u, about 320 ohm, drop near 0.2 V at 0.6 mA. The HR3 error from the fold nodes grows with this resistor, so gain comes from Gm} 0 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 0 200 0 0 {name=RLP w=2e-6 l=8e-6 model=rsil body=vss spiceprefix=X b=8 m=1}
 C {lab_pin.sym} 0 170 0 0 {name=l1 lab=xl_p}
 C {lab_pin.sym} 0 230 0 0 {name=l2 lab=out_p}
-C {sg13g2_pr/rsil.sym} 200 200 0 0 {name=RLN w=2e-6 l=8e-6 model=rsil body=vss spiceprefix=X b=9 m=1}
+C {sg13g2_pr/rsil.sym} 200 200 0 0 {name=RLN w=2e-6 l=8e-6 model=rsil body=vss spiceprefix=X b=8 m=1}
 C {lab_pin.sym} 200 170 0 0 {name=l3 lab=xl_n}
 C {lab_pin.sym} 200 230 0 0 {name=l4 lab=out_n}
-T {Range B adds 24 more strips. With the quarter bias the input pairs sit deeper in weak inversion and give more Gm than a quarter, so the load grows 3.4 times to keep the gain of range A} 0 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 0 0 0 0 {name=REP w=2e-6 l=8e-6 model=rsil body=vss spiceprefix=X b=23 m=1}
+T {Range B adds 22 more strips. With the quarter bias the input pairs sit deeper in weak inversion and give more Gm than a quarter, so the load grows 3.4 times to keep the gain of range A} 0 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 0 0 0 0 {name=REP w=2e-6 l=8e-6 model=rsil body=vss spiceprefix=X b=21 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 0 30 0 0 {name=l6 lab=xl_p}
-C {sg13g2_pr/rsil.sym} 200 0 0 0 {name=REN w=2e-6 l=8e-6 model=rsil body=vss spiceprefix=X b=23 m=1}
+C {sg13g2_pr/rsil.sym} 200 0 0 0 {name=REN w=2e-6 l=8e-6 model=rsil body=vss spiceprefix=X b=21 m=1}
 C {lab_pin.sym} 200 -30 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 200 30 0 0 {name=l8 lab=xl_n}
 T {Shorting PMOS at the supply end, where the signal is smallest. Full Vgs, so about 60 ohm} 400 -80 0 0 0.2 0.2 {}

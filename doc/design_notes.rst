@@ -41,8 +41,14 @@ The input device gets Vsg(input) + Vgs(switch) - K of drain-source voltage, wher
 baseband common mode below vdd, and the tail gets K - Vsg(input). At a quarter of the bias
 both Vgs drop by about 0.1 V. With K = 0.9 V in both ranges, range B left the input devices at
 -72 mV of margin at fs_hot while range A had its tails at 28 mV at slow_hot. The baseband
-common mode is therefore specified per range: vdd - 0.90 V in range A and vdd - 0.75 V in
-range B.
+common mode is therefore specified per range: vdd - 0.90 V in range A and vdd - 0.70 V in
+range B. A first choice of 0.75 V for range B still left the input devices at -20 mV at
+1.32 V and 105 C (fast_cold taken hot), which is no corner of the specification but is inside
+its supply and temperature range.
+
+The same sum sets the input margin against the supply. A fixed common mode fails there,
+because the fold nodes follow vdd while the input sources do not. No fixed value meets the
+tails at slow_cold and the input devices at fast_cold together.
 
 Measurement window off by a few ppm
 -----------------------------------
@@ -65,8 +71,69 @@ Range B gain
 
 With the load grown four times in range B, range B read 1.5 dB more gain than range A
 (cg_a -5.5 dB, cg_b -3.9 dB at typical). At a quarter of the current the input pairs sit
-deeper in weak inversion and give more than a quarter of their Gm. The range B extension of
-the load is 24 strips instead of 30, which brings the two ranges within 0.5 dB.
+deeper in weak inversion and give more than a quarter of their Gm. The load now grows 3.4
+times (9 strips, plus 22 in range B), which brings the two ranges within about 0.5 dB.
+
+Load resistor against HR3 at fs_hot
+-----------------------------------
+
+With 10 load strips, hr_a at fs_hot read HR3 of 40.2 dBc and the on switch had -4 mV of
+margin. rsil is 24% high at 105 C, so the load drop grows and the fold-node error with it.
+Nine strips gave 41.5 dBc and 31 mV of switch margin for 0.9 dB of gain.
+
+Bias mirrors off by up to 60% in range B
+----------------------------------------
+
+hr_b first drew 1.24 mA against its 1.2 mA limit. Splitting the supply by block showed the
+tails at 1.27 times and the load branch at 1.6 times their design values. The bias unit
+(w=10u l=1u at 12.5 uA) ran in weak inversion at Vds = Vgs, about 0.3 V, while its mirrors sat
+at higher Vds, and a separate PMOS-fed diode for the sinks added its own error, which the load
+branch (sinks less tails) magnified. The bias unit is now w=10u l=1.5u, with 0.2 V of
+overdrive in range A, and the sinks hang directly on it. Lengthening the channel alone, with
+the extra diode kept, moved the currents by only a few percent.
+
+LO generator
+------------
+
+These were met while building the clock receiver, flip-flop and driver.
+
+- A mirror-loaded receiver with rail-to-rail inputs drove its diode nodes nearly to ground and
+  recovered slowly, with 380 ps of delay and 0.67 mA. It became a complementary pair on
+  mirrored tails.
+- Cross-coupled pairs in the driver at half the driving stage's size fought every edge and
+  cost 200 ps. They are now a third and a quarter of the stage.
+- A C2MOS master and slave, with the clear in series in the master, left the master node at
+  0.3 V when it closed at slow_cold, so two stacked stages did not fit in 0.34 ns. The
+  flip-flop's input is now a pass gate, with one stacked stage per clock half.
+- Released while the clock was high, the clear let flip-flop 0 load at the release instant,
+  and its outputs froze at intermediate levels. Clocked clear devices on the stored nodes fix
+  this.
+- At 1.08 V rising q was slower than falling qb, which put the LO crossing at 0.37 of vdd at
+  slow_cold with both lines low. Both switches of a pair were then off, the fold node sagged
+  by 160 mV at typical, and the sinks left saturation. Equal N stacks in both flip-flop halves,
+  cross-coupled driver pairs and a 3:1 final stage put the crossing at 0.58 to 0.72 of vdd at
+  every corner. With ideal LO sources, moving the crossing from mid-rail to 0.65 of vdd gained
+  about 1.5 dB of HR3.
+- The receiver's final N device was widened to 10 um, because at ss ckp rose 30 ps before ckn
+  fell.
+
+Reset release window
+--------------------
+
+Releasing rst_n 0.2 to 0.4 of a clock period after a clk_p rising edge at slow_hot lets the
+receiver-delayed edge from before the release load flip-flop 0, which reads as 29 sequence
+errors. The benches release it 0.75 of a period after a clk_p edge, which is clean at every
+corner, and the port table asks for the same. Besides 0.2 to 0.4 and 0.75 of a period, no
+release point has been tried.
+
+Numerical floor of the harmonic benches
+---------------------------------------
+
+With reltol=1e-3 and steps of at most T/256, hr_b read HR3 and HR5 about 1.5 dB below a
+reference run at reltol=1e-4 and T/512, and the trapezoidal method moved them by up to 1.7 dB.
+hr_b now takes steps of at most T/128, which read within 0.3 dB of the reference. In range A,
+reltol=1e-3 and 1e-4 agreed within 0.05 dB. The harmonic figures near 50 dBc are therefore
+good to about 1.5 dB, and the error found was on the pessimistic side.
 
 The bias reference has no separate vbn pin
 ------------------------------------------
@@ -74,3 +141,26 @@ The bias reference has no separate vbn pin
 The NMOS mirror gate is the diode's own drain, which is the ibias pin. The top level uses
 the ibias net as the NMOS bias for the sinks' reference, the dummies' replica, the followers
 and the clock receiver.
+
+Run times
+---------
+
+CPU seconds of one ngspice run of each bench, measured by timing ngspice alone on the run
+folders that ``signoff sim`` wrote on this machine.
+
+======  ======  =========  ======================
+Bench   tt      slow_cold  Plan
+======  ======  =========  ======================
+hr_a    34      37         45
+hr_b    60      62         45
+cg_a    82      67         120
+cg_b    150     161        120
+lo_a    14      15         30
+lo_b    13      13         30
+======  ======  =========  ======================
+
+hr_b and cg_b are over the plan. Their steps are set by the edges of the clock receiver and
+flip-flops at a quarter of the bias, not by the sampling (64 samples a period in cg_b ran no
+faster), and device evaluation of the 246 transconductor units is over 90% of the time. A
+whole ``signoff run`` of this configuration took 490 s of wall time and 59 CPU minutes on
+8 cores, within the CI aim of 30 minutes, though a 2-core machine would need about 30.

@@ -8,6 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
+from measure import spectrum
+from measure.spectrum import MeasurementError
+
 PAIRS = ("lo0", "lo45", "lo90", "lo135")
 COLUMNS = ("time", "clk_p", "clk_n", "rst_n") + tuple(f"{pair}_{side}" for pair in PAIRS for side in ("p", "n")) + ("idd_lo",)
 
@@ -21,42 +24,14 @@ STEP_TOLERANCE = 1e-3
 CLOCK_TOLERANCE = 0.02
 
 
-class MeasurementError(Exception):
-    pass
-
-
 # Input
 
 def read_table(path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error.strerror or error}") from None
-
-    lines = [line for line in text.splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise MeasurementError(f"{path} holds {max(len(lines) - 1, 0)} data rows, too few for a transient")
-
-    header = lines[0].split()
-    missing = [name for name in COLUMNS if name not in header]
-    if missing:
-        raise MeasurementError(f"{path} has no column {', '.join(missing)}")
-
-    values = np.empty((len(lines) - 1, len(header)))
-    for row, line in enumerate(lines[1:]):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise MeasurementError(f"{path} data row {row + 1}: {len(fields)} fields under {len(header)} names")
-        try:
-            values[row] = [float(field) for field in fields]
-        except ValueError:
-            raise MeasurementError(f"{path} data row {row + 1}: a field is not a number") from None
-    if not np.isfinite(values).all():
-        raise MeasurementError(f"{path} holds a value that is not finite")
-
-    table = {name: values[:, header.index(name)] for name in COLUMNS}
+    table = spectrum.read_table(path, COLUMNS)
     time = table["time"]
+    if len(time) < 2:
+        raise MeasurementError(f"{path} holds {len(time)} data rows, too few for a transient")
+
     step = (time[-1] - time[0]) / (len(time) - 1)
     if not step > 0 or np.max(np.abs(np.diff(time) - step)) > STEP_TOLERANCE * step:
         raise MeasurementError(f"{path} time axis is not uniform and increasing; linearize before wrdata")

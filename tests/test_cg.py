@@ -1,7 +1,4 @@
 import math
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +6,9 @@ import pytest
 
 from measure.cg import measure
 from measure.spectrum import MeasurementError
+
+import helpers
+from helpers import write_table
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -63,19 +63,8 @@ def eight_step_mixer(gain=0.5, baseband=BASEBAND):
     }
 
 
-def write_table(path, columns):
-    names = list(columns)
-    lines = ["".join(f" {name:<17s}" for name in names)]
-    for row in range(len(columns["time"])):
-        lines.append("".join(f"{columns[name][row]: .10e} " for name in names))
-    path.write_text("\n".join(lines) + "\n")
-
-
 def run_cli(*arguments, env=None):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    environment.update(env or {})
-    return subprocess.run([sys.executable, "-m", "measure.cg", *arguments],
-                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
+    return helpers.run_cli("measure.cg", *arguments, env=env)
 
 
 # Sidebands

@@ -1,6 +1,5 @@
 import cmath
 import math
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -10,6 +9,9 @@ import pytest
 
 from measure.hr import measure, rejection
 from measure.spectrum import MeasurementError
+
+import helpers
+from helpers import write_table
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -66,19 +68,8 @@ def fundamental_phasor(weights=WEIGHTS, phases=PHASES):
     return -1j * 4 / math.pi * UNIT * harmonic_sum(1, weights, phases)
 
 
-def write_table(path, columns):
-    names = list(columns)
-    lines = ["".join(f" {name:<17s}" for name in names)]
-    for row in range(len(columns["time"])):
-        lines.append("".join(f"{columns[name][row]: .10e} " for name in names))
-    path.write_text("\n".join(lines) + "\n")
-
-
 def run_cli(*arguments, env=None):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    environment.update(env or {})
-    return subprocess.run([sys.executable, "-m", "measure.hr", *arguments],
-                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
+    return helpers.run_cli("measure.hr", *arguments, env=env)
 
 
 # Ideal eight-step
