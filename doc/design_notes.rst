@@ -161,6 +161,7 @@ lo_b    13      13         30
 
 hr_b and cg_b are over the plan. Their steps are set by the edges of the clock receiver and
 flip-flops at a quarter of the bias, not by the sampling (64 samples a period in cg_b ran no
-faster), and device evaluation of the 246 transconductor units is over 90% of the time. A
-whole ``signoff run`` of this configuration took 490 s of wall time and 59 CPU minutes on
-8 cores, within the CI aim of 30 minutes, though a 2-core machine would need about 30.
+faster), and device evaluation of the 246 transconductor units is over 90% of the time.
+``.ci/run`` from a fresh clone, with the whole ``signoff run``, took 547 s of wall time and
+64 CPU minutes on 8 cores. That is within the CI aim of 30 minutes here, and a 2-core machine
+would need about 35 minutes.

@@ -45,8 +45,8 @@ specification (tt, slow_cold, slow_hot, fast_cold, fs_hot), and the corner is gi
 | HR3 / HR5, worst of 20 mismatch samples, range B | at least 32 dBc | | 39.6 / 42.9 dBc | hr_b at tt, 20 fixed seeds |
 | Conversion gain per sideband, range A, tone at IF/32 | at least -9 dB | -6.5 dB | -7.2 dB (fast_cold) | cg_a |
 | Conversion gain per sideband, range B | at least -9 dB | -6.1 dB | -6.6 dB (fast_cold) | cg_b |
-| Supply current, range A, whole mixer | at most 6 mA | 4.54 mA | | hr_a at tt |
-| Supply current, range B, whole mixer | at most 1.2 mA | 1.07 mA | | hr_b at tt |
+| Supply current, range A, whole mixer | at most 6 mA | 4.52 mA | | hr_a at tt |
+| Supply current, range B, whole mixer | at most 1.2 mA | 1.06 mA | | hr_b at tt |
 | LO states off the Johnson sequence | 0 | 0 | 0 | lo_a, lo_b |
 | Edges to join the sequence from state 0100 | at most 2 | 1 | 1 | lo_a, lo_b |
 | LO pair spacing error (budget 1.5 ps) | | 0.24 ps | 0.29 ps (range A, slow_hot) | lo_a, lo_b |
@@ -86,7 +86,8 @@ make check       # the tests: pytest, then the whole sign-off
 ```
 
 `make check` ends with the verdict of `signoff run signoff/azohrmixer.toml`. Only its last line
-SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed, with
+SIGNOFF PASS means signed off. `.ci/run` installs the Python packages and runs `make check`; on
+an 8-core machine it took 547 s of wall time and 64 CPU minutes. SIGNOFF OPEN means that everything that failed is listed, with
 its reason, in `signoff/pending`, which CI prints.
 
 ## Layout of the repository
