@@ -1,6 +1,8 @@
 # azohrmixer build
 
-PDK ?= ihp-sg13g2
+# The kit is pinned: a login shell may export PDK for another kit, and xschem then writes
+# netlists whose devices read "IS MISSING"
+override PDK := ihp-sg13g2
 export PDK
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 PYTHON ?= python3
@@ -8,7 +10,8 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists test signoff check spectrum clean
+.PHONY: all netlists test signoff check spectrum crossings clean
+.DELETE_ON_ERROR:
 
 all: netlists
 
@@ -20,6 +23,7 @@ build/xschem/%.spice: cells/%.sch
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
 		-o $(abspath $(dir $@)) -N $(notdir $@) $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "netlist of $* has missing devices"; rm -f $@; exit 1; }
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -40,3 +44,54 @@ spectrum: netlists
 
 clean:
 	rm -rf build
+
+# Drawn cells
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout layout-png
+
+layout: build/layout/quad_array.gds
+
+build/layout/quad_array.gds: layout/quad_array.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+
+layout-png: doc/quad_array.png
+
+doc/quad_array.png: build/layout/quad_array.gds layout/png.py
+	QT_QPA_PLATFORM=offscreen klayout -z -r layout/png.py -rd gds=$< -rd png=$@ -rd width=480
+
+# Drawn cells
+MAGICRC ?= $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/gm_array.gds
+
+build/layout/gm_array.gds: layout/gm_array.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+
+layout-png: doc/gm_array.png
+
+doc/gm_array.png: build/layout/gm_array.gds layout/png.py
+	QT_QPA_PLATFORM=offscreen klayout -z -r layout/png.py -rd gds=$< -rd png=$@ -rd width=600
+
+# Crossings of process, supply, temperature and passives that no corner covers, run once and
+# recorded in the design notes; the margin crossing rows of the sign-off take the ff ones
+CROSSINGS := ss_cold_high ff_hot_low fs_cold_high sf_hot_low ss_hot_res_bcs ff_cold_res_wcs ff_hot_low_res_wcs
+CROSSING_BENCHES := margin_a margin_b lo_a lo_b hr_a hr_b
+
+build/crossings.toml: signoff/azohrmixer.toml
+	@mkdir -p $(dir $@)
+	printf '%s\n' 'include = "signoff/azohrmixer.toml"' \
+		'[[corner]]' 'name = "ss_cold_high"' 'process = "ss"' 'vdd = 1.32' 'temp = -40' 'res = "wcs"' 'cap = "wcs"' \
+		'[[corner]]' 'name = "ff_hot_low"' 'process = "ff"' 'vdd = 1.08' 'temp = 105' 'res = "bcs"' 'cap = "bcs"' \
+		'[[corner]]' 'name = "fs_cold_high"' 'process = "fs"' 'vdd = 1.32' 'temp = -40' \
+		'[[corner]]' 'name = "sf_hot_low"' 'process = "sf"' 'vdd = 1.08' 'temp = 105' \
+		'[[corner]]' 'name = "ss_hot_res_bcs"' 'process = "ss"' 'vdd = 1.08' 'temp = 105' 'res = "bcs"' 'cap = "bcs"' \
+		'[[corner]]' 'name = "ff_cold_res_wcs"' 'process = "ff"' 'vdd = 1.32' 'temp = -40' 'res = "wcs"' 'cap = "wcs"' \
+		'[[corner]]' 'name = "ff_hot_low_res_wcs"' 'process = "ff"' 'vdd = 1.08' 'temp = 105' 'res = "wcs"' 'cap = "wcs"' > $@
+
+crossings: netlists build/crossings.toml
+	@mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do ( for corner in $(CROSSINGS); do \
+		signoff sim build/crossings.toml $$bench --corner $$corner --samples 0 2>&1 | grep "^$$bench "; \
+		done > build/crossings/$$bench.txt ) & done; wait
+	cat $(addprefix build/crossings/,$(addsuffix .txt,$(CROSSING_BENCHES)))

@@ -3,6 +3,7 @@ cg_b: range B conversion gain per sideband, 100 mV peak differential tone at IF/
 .param rsel = 1
 .param vin = 0.1
 .include $ROOT/benches/mixer_fixture.spice
+.include $ROOT/benches/clock.spice
 
 * tone starts from zero two IF periods after reset release
 vbp bbp_s cm sin(0 {vin/2} {fif/32} {trel+2*tif})

@@ -3,6 +3,7 @@ hr_a: range A harmonic rejection, 100 mV differential DC baseband, IF 367.6 MHz
 .param rsel = 0
 .param vin = 0.1
 .include $ROOT/benches/mixer_fixture.spice
+.include $ROOT/benches/clock.spice
 .include $ROOT/benches/headroom.spice
 
 * baseband held at zero for two IF periods after reset release, then ramped over one

@@ -4,36 +4,67 @@ K {}
 V {}
 S {}
 E {}
-T {Bias unit w=10u l=1.5u at 50 uA, 0.2 V of overdrive in range A. Its Vgs then sits near the Vds of the sinks and followers, and range B stays out of deep weak inversion, so the mirrors hold their ratio in both ranges} 0 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MD l=1.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Bias unit of six 3.5u fingers, l=1.5u, at 50 uA, about 0.14 V of overdrive in range A. Every NMOS mirror uses the same finger, because at the quarter bias of range B a narrower finger is off by tens of percent. Its Vgs then sits near the Vds of the sinks and followers, and range B stays out of deep weak inversion, so the mirrors hold their ratio in both ranges} 0 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MD l=1.5u w=10.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=ibias}
 C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {Three more units join the diode in range B, so every mirror falls to a quarter} 200 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MDB[2:0] l=1.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MDB[2:0] l=1.5u w=10.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 0 0 0 {name=l5 lab=ibias}
 C {lab_pin.sym} 220 -30 0 0 {name=l6 lab=dx}
 C {lab_pin.sym} 220 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vss}
 T {Wide switch keeps its drop small with only 0.5 V of Vgs at slow_cold} 400 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MSW l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MSW l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 0 0 0 {name=l9 lab=range_sel}
 C {lab_pin.sym} 420 -30 0 0 {name=l10 lab=ibias}
 C {lab_pin.sym} 420 30 0 0 {name=l11 lab=dx}
 C {lab_pin.sym} 420 0 0 0 {name=l12 lab=vss}
 T {One unit feeds the PMOS diode} 0 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=MN l=1.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=MN l=1.5u w=10.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 250 0 0 {name=l13 lab=ibias}
 C {lab_pin.sym} 20 220 0 0 {name=l14 lab=vbp}
 C {lab_pin.sym} 20 280 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 20 250 0 0 {name=l16 lab=vss}
 T {PMOS diode, 10/3 of a tail at the tail's length, for 15 uA tails} 200 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 250 0 0 {name=MP l=2u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 250 0 0 {name=MP l=2u w=78u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 250 0 0 {name=l17 lab=vbp}
 C {lab_pin.sym} 220 220 0 0 {name=l18 lab=vdd}
 C {lab_pin.sym} 220 280 0 0 {name=l19 lab=vbp}
 C {lab_pin.sym} 220 250 0 0 {name=l20 lab=vdd}
+T {bb_cm replica: a switch at the quads' current density with its gate at vdd sits where the fold nodes sit} 0 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MRS l=0.13u w=2.4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 500 0 0 {name=l21 lab=vdd}
+C {lab_pin.sym} 20 470 0 0 {name=l22 lab=vdd}
+C {lab_pin.sym} 20 530 0 0 {name=l23 lab=fr}
+C {lab_pin.sym} 20 500 0 0 {name=l24 lab=vss}
+T {Eight switch units at 15 uA plus the divider's 15 uA} 200 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=MRF l=1.5u w=28u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 500 0 0 {name=l25 lab=ibias}
+C {lab_pin.sym} 220 470 0 0 {name=l26 lab=fr}
+C {lab_pin.sym} 220 530 0 0 {name=l27 lab=vss}
+C {lab_pin.sym} 220 500 0 0 {name=l28 lab=vss}
+T {Equal strings halve the switch Vgs: sr stands for the pairs' source nodes, midway between vdd and the fold nodes} 400 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 400 500 0 0 {name=RDH w=0.5e-6 l=50e-6 model=rsil body=vss spiceprefix=X b=24 m=1}
+C {lab_pin.sym} 400 470 0 0 {name=l29 lab=vdd}
+C {lab_pin.sym} 400 530 0 0 {name=l30 lab=sr}
+C {sg13g2_pr/rsil.sym} 500 500 0 0 {name=RDL w=0.5e-6 l=50e-6 model=rsil body=vss spiceprefix=X b=30 m=1}
+C {lab_pin.sym} 500 470 0 0 {name=l31 lab=sr}
+C {lab_pin.sym} 500 530 0 0 {name=l32 lab=fr}
+T {Input device at half a unit's current, a Vsg below sr. Its current through the upper string sets bb_cm a little below the midpoint, toward the tails, which need more room} 0 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=MPR l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 700 0 0 {name=l33 lab=bb_cm}
+C {lab_pin.sym} 20 670 0 0 {name=l34 lab=sr}
+C {lab_pin.sym} 20 730 0 0 {name=l35 lab=bb_cm}
+C {lab_pin.sym} 20 700 0 0 {name=l36 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 700 0 0 {name=MPS l=3u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 700 0 0 {name=l37 lab=ibias}
+C {lab_pin.sym} 220 670 0 0 {name=l38 lab=bb_cm}
+C {lab_pin.sym} 220 730 0 0 {name=l39 lab=vss}
+C {lab_pin.sym} 220 700 0 0 {name=l40 lab=vss}
+C {opin.sym} 700 80 0 0 {name=p3 lab=bb_cm}
 C {iopin.sym} 700 0 0 0 {name=p1 lab=ibias}
 C {ipin.sym} 700 40 0 0 {name=p2 lab=range_sel}
 C {opin.sym} 700 120 0 0 {name=p4 lab=vbp}

@@ -8,15 +8,15 @@ T {Unit: one PMOS pair, a tail a side, a fold sink a side. Units are separate in
 T {Tails 15 uA, l=2u for offset, since an offset current reads as a weight error with a DC input} 0 -250 0 0 0.2 0.2 {}
 T {Inputs 15 uA, l=0.5u for gm, since Gm rather than the load sets the gain without costing HR3} 0 -225 0 0 0.2 0.2 {}
 T {Sinks 30 uA, tail plus the load branch share, at 0.2 V of overdrive. w=7u rather than 0.6 of the unit, because the narrower fingers carry less} 0 -200 0 0 0.2 0.2 {}
-T {Degeneration strips rsil w=1u l=2u, 23 ohm each. 17 a side in A and C, 12 in B, so strips follow the weights} 0 -175 0 0 0.2 0.2 {}
-T {Range B: the extension string, three times the range A string, is shorted in range A by a PMOS at the virtual ground} 0 -150 0 0 0.2 0.2 {}
+T {Degeneration: identical unbent strips rsil w=1u l=2u in series, 17 a side in A and C and 12 in B, so the strips follow the weights. A bend would add about 1.27 um of length} 0 -175 0 0 0.2 0.2 {}
+T {Range B: an extension string of unbent l=6u strips (34 in A and C, 24 in B, three times the range A string) is shorted in range A by a PMOS at the virtual ground} 0 -150 0 0 0.2 0.2 {}
 T {Cell A, 12 units} 0 -60 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MTAP[11:0] l=2u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MTAP[11:0] l=2u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=la1 lab=vbp}
 C {lab_pin.sym} 20 -30 0 0 {name=la2 lab=vdd}
 C {lab_pin.sym} 20 30 0 0 {name=la3 lab=sa_p}
 C {lab_pin.sym} 20 0 0 0 {name=la4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MTAN[11:0] l=2u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MTAN[11:0] l=2u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 0 0 0 {name=la5 lab=vbp}
 C {lab_pin.sym} 320 -30 0 0 {name=la6 lab=vdd}
 C {lab_pin.sym} 320 30 0 0 {name=la7 lab=sa_n}
@@ -41,27 +41,27 @@ C {lab_pin.sym} 280 400 0 0 {name=la21 lab=vbn}
 C {lab_pin.sym} 320 370 0 0 {name=la22 lab=fa_n}
 C {lab_pin.sym} 320 430 0 0 {name=la23 lab=vss}
 C {lab_pin.sym} 320 400 0 0 {name=la24 lab=vss}
-C {sg13g2_pr/rsil.sym} 600 0 0 0 {name=RAP w=1e-6 l=2e-6 model=rsil body=vss spiceprefix=X b=16 m=1}
-C {lab_pin.sym} 600 -30 0 0 {name=la25 lab=sa_p}
-C {lab_pin.sym} 600 30 0 0 {name=la26 lab=ma_p}
-C {sg13g2_pr/rsil.sym} 700 0 0 0 {name=RAN w=1e-6 l=2e-6 model=rsil body=vss spiceprefix=X b=16 m=1}
-C {lab_pin.sym} 700 -30 0 0 {name=la27 lab=ma_n}
-C {lab_pin.sym} 700 30 0 0 {name=la28 lab=sa_n}
-C {sg13g2_pr/rsil.sym} 600 200 0 0 {name=RAX w=1e-6 l=2e-6 model=rsil body=vss spiceprefix=X b=101 m=1}
-C {lab_pin.sym} 600 170 0 0 {name=la29 lab=ma_p}
-C {lab_pin.sym} 600 230 0 0 {name=la30 lab=ma_n}
+C {sg13g2_pr/rsil.sym} 600 0 0 0 {name=RAP[16:0] w=1e-6 l=2e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 -30 0 0 {name=la25 lab=sa_p,dap[15:0]}
+C {lab_pin.sym} 600 30 0 0 {name=la26 lab=dap[15:0],ma_p}
+C {sg13g2_pr/rsil.sym} 700 0 0 0 {name=RAN[16:0] w=1e-6 l=2e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 -30 0 0 {name=la27 lab=ma_n,dan[15:0]}
+C {lab_pin.sym} 700 30 0 0 {name=la28 lab=dan[15:0],sa_n}
+C {sg13g2_pr/rsil.sym} 600 200 0 0 {name=RAX[33:0] w=1e-6 l=8e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 170 0 0 {name=la29 lab=ma_p,xa[32:0]}
+C {lab_pin.sym} 600 230 0 0 {name=la30 lab=xa[32:0],ma_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 400 0 0 {name=MWA l=0.13u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 680 400 0 0 {name=la31 lab=range_sel}
 C {lab_pin.sym} 720 370 0 0 {name=la32 lab=ma_p}
 C {lab_pin.sym} 720 430 0 0 {name=la33 lab=ma_n}
 C {lab_pin.sym} 720 400 0 0 {name=la34 lab=vdd}
 T {Cell B, 17 units} 1000 -60 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MTBP[16:0] l=2u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MTBP[16:0] l=2u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 0 0 0 {name=lb1 lab=vbp}
 C {lab_pin.sym} 1020 -30 0 0 {name=lb2 lab=vdd}
 C {lab_pin.sym} 1020 30 0 0 {name=lb3 lab=sb_p}
 C {lab_pin.sym} 1020 0 0 0 {name=lb4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MTBN[16:0] l=2u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MTBN[16:0] l=2u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 0 0 0 {name=lb5 lab=vbp}
 C {lab_pin.sym} 1320 -30 0 0 {name=lb6 lab=vdd}
 C {lab_pin.sym} 1320 30 0 0 {name=lb7 lab=sb_n}
@@ -86,27 +86,27 @@ C {lab_pin.sym} 1280 400 0 0 {name=lb21 lab=vbn}
 C {lab_pin.sym} 1320 370 0 0 {name=lb22 lab=fb_n}
 C {lab_pin.sym} 1320 430 0 0 {name=lb23 lab=vss}
 C {lab_pin.sym} 1320 400 0 0 {name=lb24 lab=vss}
-C {sg13g2_pr/rsil.sym} 1600 0 0 0 {name=RBP w=1e-6 l=2e-6 model=rsil body=vss spiceprefix=X b=11 m=1}
-C {lab_pin.sym} 1600 -30 0 0 {name=lb25 lab=sb_p}
-C {lab_pin.sym} 1600 30 0 0 {name=lb26 lab=mb_p}
-C {sg13g2_pr/rsil.sym} 1700 0 0 0 {name=RBN w=1e-6 l=2e-6 model=rsil body=vss spiceprefix=X b=11 m=1}
-C {lab_pin.sym} 1700 -30 0 0 {name=lb27 lab=mb_n}
-C {lab_pin.sym} 1700 30 0 0 {name=lb28 lab=sb_n}
-C {sg13g2_pr/rsil.sym} 1600 200 0 0 {name=RBX w=1e-6 l=2e-6 model=rsil body=vss spiceprefix=X b=71 m=1}
-C {lab_pin.sym} 1600 170 0 0 {name=lb29 lab=mb_p}
-C {lab_pin.sym} 1600 230 0 0 {name=lb30 lab=mb_n}
+C {sg13g2_pr/rsil.sym} 1600 0 0 0 {name=RBP[11:0] w=1e-6 l=2e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 -30 0 0 {name=lb25 lab=sb_p,dbp[10:0]}
+C {lab_pin.sym} 1600 30 0 0 {name=lb26 lab=dbp[10:0],mb_p}
+C {sg13g2_pr/rsil.sym} 1700 0 0 0 {name=RBN[11:0] w=1e-6 l=2e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 -30 0 0 {name=lb27 lab=mb_n,dbn[10:0]}
+C {lab_pin.sym} 1700 30 0 0 {name=lb28 lab=dbn[10:0],sb_n}
+C {sg13g2_pr/rsil.sym} 1600 200 0 0 {name=RBX[23:0] w=1e-6 l=8e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 170 0 0 {name=lb29 lab=mb_p,xb[22:0]}
+C {lab_pin.sym} 1600 230 0 0 {name=lb30 lab=xb[22:0],mb_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 400 0 0 {name=MWB l=0.13u w=34u ng=17 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1680 400 0 0 {name=lb31 lab=range_sel}
 C {lab_pin.sym} 1720 370 0 0 {name=lb32 lab=mb_p}
 C {lab_pin.sym} 1720 430 0 0 {name=lb33 lab=mb_n}
 C {lab_pin.sym} 1720 400 0 0 {name=lb34 lab=vdd}
 T {Cell C, 12 units} 2000 -60 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MTCP[11:0] l=2u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MTCP[11:0] l=2u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 0 0 0 {name=lc1 lab=vbp}
 C {lab_pin.sym} 2020 -30 0 0 {name=lc2 lab=vdd}
 C {lab_pin.sym} 2020 30 0 0 {name=lc3 lab=sc_p}
 C {lab_pin.sym} 2020 0 0 0 {name=lc4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 0 0 0 {name=MTCN[11:0] l=2u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 0 0 0 {name=MTCN[11:0] l=2u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2280 0 0 0 {name=lc5 lab=vbp}
 C {lab_pin.sym} 2320 -30 0 0 {name=lc6 lab=vdd}
 C {lab_pin.sym} 2320 30 0 0 {name=lc7 lab=sc_n}
@@ -131,15 +131,15 @@ C {lab_pin.sym} 2280 400 0 0 {name=lc21 lab=vbn}
 C {lab_pin.sym} 2320 370 0 0 {name=lc22 lab=fc_n}
 C {lab_pin.sym} 2320 430 0 0 {name=lc23 lab=vss}
 C {lab_pin.sym} 2320 400 0 0 {name=lc24 lab=vss}
-C {sg13g2_pr/rsil.sym} 2600 0 0 0 {name=RCP w=1e-6 l=2e-6 model=rsil body=vss spiceprefix=X b=16 m=1}
-C {lab_pin.sym} 2600 -30 0 0 {name=lc25 lab=sc_p}
-C {lab_pin.sym} 2600 30 0 0 {name=lc26 lab=mc_p}
-C {sg13g2_pr/rsil.sym} 2700 0 0 0 {name=RCN w=1e-6 l=2e-6 model=rsil body=vss spiceprefix=X b=16 m=1}
-C {lab_pin.sym} 2700 -30 0 0 {name=lc27 lab=mc_n}
-C {lab_pin.sym} 2700 30 0 0 {name=lc28 lab=sc_n}
-C {sg13g2_pr/rsil.sym} 2600 200 0 0 {name=RCX w=1e-6 l=2e-6 model=rsil body=vss spiceprefix=X b=101 m=1}
-C {lab_pin.sym} 2600 170 0 0 {name=lc29 lab=mc_p}
-C {lab_pin.sym} 2600 230 0 0 {name=lc30 lab=mc_n}
+C {sg13g2_pr/rsil.sym} 2600 0 0 0 {name=RCP[16:0] w=1e-6 l=2e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2600 -30 0 0 {name=lc25 lab=sc_p,dcp[15:0]}
+C {lab_pin.sym} 2600 30 0 0 {name=lc26 lab=dcp[15:0],mc_p}
+C {sg13g2_pr/rsil.sym} 2700 0 0 0 {name=RCN[16:0] w=1e-6 l=2e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2700 -30 0 0 {name=lc27 lab=mc_n,dcn[15:0]}
+C {lab_pin.sym} 2700 30 0 0 {name=lc28 lab=dcn[15:0],sc_n}
+C {sg13g2_pr/rsil.sym} 2600 200 0 0 {name=RCX[33:0] w=1e-6 l=8e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2600 170 0 0 {name=lc29 lab=mc_p,xc[32:0]}
+C {lab_pin.sym} 2600 230 0 0 {name=lc30 lab=xc[32:0],mc_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 400 0 0 {name=MWC l=0.13u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2680 400 0 0 {name=lc31 lab=range_sel}
 C {lab_pin.sym} 2720 370 0 0 {name=lc32 lab=mc_p}

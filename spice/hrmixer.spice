@@ -1,9 +1,10 @@
 * Harmonic-rejection mixer, top level
 
-.subckt hrmixer bb_p bb_n clk_p clk_n rst_n range_sel ibias out_p out_n vdd vss
+* bb_cm is the baseband common mode that the driver's loop must hold
+.subckt hrmixer bb_p bb_n bb_cm clk_p clk_n rst_n range_sel ibias out_p out_n vdd vss
 
 * bias; the ibias node is the NMOS mirror gate for every block
-xbias ibias range_sel vbp vdd vss bias_ref
+xbias bb_cm ibias range_sel vbp vdd vss bias_ref
 
 * transconductors, switching quads, load and buffer
 xgm bb_p bb_n fa_p fa_n fb_p fb_n fc_p fc_n vbp ibias range_sel vdd vss gm_array

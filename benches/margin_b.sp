@@ -1,0 +1,20 @@
+margin_b: range B DC headroom at full scale, rst_n low, baseband common mode moved 50 mV each way
+.param fif = 50e6
+.param rsel = 1
+.param vin = 0.2
+.include $ROOT/benches/mixer_fixture.spice
+.include $ROOT/benches/replicas.spice
+
+* clock stopped, counter held in reset, so every quad steers one way
+vcp clkp_s 0 0
+vcn clkn_s 0 {vdd}
+vrst rst_s 0 0
+
+vbp bbp_s cm dc 0
+vbn cm bbn_s dc 0
+
+.control
+set num_threads=1
+.include $ROOT/benches/margin_sweep.control
+.endc
+.end
