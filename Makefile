@@ -28,12 +28,15 @@ build/xschem/%.spice: cells/%.sch
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
-	signoff run signoff/azohrmixer.toml
+signoff: netlists layout extracted
+	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
+		signoff run $$config || exit 1; done
 
 # The test command: unit tests, then the whole sign-off; only SIGNOFF PASS is signed off
-check: netlists
+check: netlists layout extracted
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/gm_array.toml
+	signoff run signoff/quad_array.toml
 	signoff run signoff/azohrmixer.toml
 
 # Range A harmonic bench at typical, with its spectrum plot
@@ -45,32 +48,33 @@ spectrum: netlists
 clean:
 	rm -rf build
 
-# Drawn cells
+# Drawn cells: one Magic script each, and small pictures for the documents
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := gm_array quad_array
+LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
 
 .PHONY: layout layout-png
 
-layout: build/layout/quad_array.gds
+layout: $(LAYOUTS)
 
-build/layout/quad_array.gds: layout/quad_array.tcl
+build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
-layout-png: doc/quad_array.png
+# Magic's extraction with the fingers of each device merged, which the benches simulate
+EXTRACTED := $(addprefix build/extracted/,$(addsuffix .reduced.spice,$(DRAWN)))
 
-doc/quad_array.png: build/layout/quad_array.gds layout/png.py
-	QT_QPA_PLATFORM=offscreen klayout -z -r layout/png.py -rd gds=$< -rd png=$@ -rd width=480
+.PHONY: extracted
 
-# Drawn cells
-MAGICRC ?= $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+extracted: $(EXTRACTED)
 
-layout: build/layout/gm_array.gds
+build/extracted/%.reduced.spice: build/layout/%.gds build/xschem/%.spice layout/reduce.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) -m layout.reduce build/extracted/$*.spice $@
 
-build/layout/gm_array.gds: layout/gm_array.tcl
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+layout-png: $(addprefix doc/,$(addsuffix .png,$(DRAWN)))
 
-layout-png: doc/gm_array.png
-
-doc/gm_array.png: build/layout/gm_array.gds layout/png.py
+doc/%.png: build/layout/%.gds layout/png.py
 	QT_QPA_PLATFORM=offscreen klayout -z -r layout/png.py -rd gds=$< -rd png=$@ -rd width=600
 
 # Crossings of process, supply, temperature and passives that no corner covers, run once and

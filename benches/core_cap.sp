@@ -34,7 +34,6 @@ vfc_n fold fc_n 0 ac 0
 xgm bb_p bb_n fa_p fa_n fb_p fb_n fc_p fc_n vbp ibias range_sel vdd 0 gm_array
 xquad out_p out_n fa_p fa_n fb_p fb_n fc_p fc_n lo0_p lo0_n lo45_p lo45_n lo90_p lo90_n lo135_p lo135_n
 + ibias vdd 0 quad_array
-.include $ROOT/benches/core_wires.spice
 
 .control
 set num_threads=1

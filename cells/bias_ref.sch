@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Bias unit of six 3.5u fingers, l=1.5u, at 50 uA, about 0.14 V of overdrive in range A. Every NMOS mirror uses the same finger, because at the quarter bias of range B a narrower finger is off by tens of percent. Its Vgs then sits near the Vds of the sinks and followers, and range B stays out of deep weak inversion, so the mirrors hold their ratio in both ranges} 0 -80 0 0 0.2 0.2 {}
+T {Bias unit of three 3.5u fingers, l=1.5u, at 50 uA, about 0.2 V of overdrive in range A. Every NMOS mirror uses the same finger, because at the quarter bias of range B a narrower finger is off by tens of percent. Its Vgs then sits near the Vds of the sinks and followers, and range B stays out of deep weak inversion, so the mirrors hold their ratio in both ranges} 0 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MD l=1.5u w=10.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=ibias}
 C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=ibias}
@@ -28,7 +28,7 @@ C {lab_pin.sym} -20 250 0 0 {name=l13 lab=ibias}
 C {lab_pin.sym} 20 220 0 0 {name=l14 lab=vbp}
 C {lab_pin.sym} 20 280 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 20 250 0 0 {name=l16 lab=vss}
-T {PMOS diode, 10/3 of a tail at the tail's length, for 15 uA tails} 200 170 0 0 0.2 0.2 {}
+T {PMOS diode of thirteen tail fingers (6u, l=2u), so the four-finger tails carry 15.4 uA} 200 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 250 0 0 {name=MP l=2u w=78u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 250 0 0 {name=l17 lab=vbp}
 C {lab_pin.sym} 220 220 0 0 {name=l18 lab=vdd}
@@ -40,20 +40,20 @@ C {lab_pin.sym} -20 500 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 20 470 0 0 {name=l22 lab=vdd}
 C {lab_pin.sym} 20 530 0 0 {name=l23 lab=fr}
 C {lab_pin.sym} 20 500 0 0 {name=l24 lab=vss}
-T {Eight switch units at 15 uA plus the divider's 15 uA} 200 420 0 0 0.2 0.2 {}
+T {Eight switch fingers near the fold current density, plus the divider's current} 200 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=MRF l=1.5u w=28u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 500 0 0 {name=l25 lab=ibias}
 C {lab_pin.sym} 220 470 0 0 {name=l26 lab=fr}
 C {lab_pin.sym} 220 530 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 220 500 0 0 {name=l28 lab=vss}
-T {Equal strings halve the switch Vgs: sr stands for the pairs' source nodes, midway between vdd and the fold nodes} 400 420 0 0 0.2 0.2 {}
+T {Strings of 25 and 31 segments: sr stands for the pairs' source nodes, 0.45 of the switch Vgs below vdd, where the tail and input windows balance} 400 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 400 500 0 0 {name=RDH w=0.5e-6 l=50e-6 model=rsil body=vss spiceprefix=X b=24 m=1}
 C {lab_pin.sym} 400 470 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 400 530 0 0 {name=l30 lab=sr}
 C {sg13g2_pr/rsil.sym} 500 500 0 0 {name=RDL w=0.5e-6 l=50e-6 model=rsil body=vss spiceprefix=X b=30 m=1}
 C {lab_pin.sym} 500 470 0 0 {name=l31 lab=sr}
 C {lab_pin.sym} 500 530 0 0 {name=l32 lab=fr}
-T {Input device at half a unit's current, a Vsg below sr. Its current through the upper string sets bb_cm a little below the midpoint, toward the tails, which need more room} 0 620 0 0 0.2 0.2 {}
+T {Input device at a unit's current density (a quarter of its width and current), a Vsg below sr, so bb_cm follows the input pairs' Vsg over process, supply and temperature} 0 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=MPR l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 700 0 0 {name=l33 lab=bb_cm}
 C {lab_pin.sym} 20 670 0 0 {name=l34 lab=sr}

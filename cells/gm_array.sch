@@ -5,11 +5,11 @@ V {}
 S {}
 E {}
 T {Unit: one PMOS pair, a tail a side, a fold sink a side. Units are separate instances so each draws its own mismatch} 0 -300 0 0 0.25 0.25 {}
-T {Tails 15 uA, l=2u for offset, since an offset current reads as a weight error with a DC input} 0 -250 0 0 0.2 0.2 {}
-T {Inputs 15 uA, l=0.5u for gm, since Gm rather than the load sets the gain without costing HR3} 0 -225 0 0 0.2 0.2 {}
-T {Sinks 30 uA, tail plus the load branch share, at 0.2 V of overdrive. w=7u rather than 0.6 of the unit, because the narrower fingers carry less} 0 -200 0 0 0.2 0.2 {}
+T {Tails 15 uA, w=24u l=2u. The length sets the offset, which reads as a weight error with a DC input, and the width keeps Vdsat low enough for full scale at fs_hot} 0 -250 0 0 0.2 0.2 {}
+T {Inputs 15 uA, w=8u l=0.5u for gm, since Gm rather than the load sets the gain without costing HR3. No wider, because the drain loads the fold node} 0 -225 0 0 0.2 0.2 {}
+T {Sinks 33 uA, tail plus the load branch share: two fingers of the bias unit, so they mirror it in both ranges. No wider, because every drain loads the fold node} 0 -200 0 0 0.2 0.2 {}
 T {Degeneration: identical unbent strips rsil w=1u l=2u in series, 17 a side in A and C and 12 in B, so the strips follow the weights. A bend would add about 1.27 um of length} 0 -175 0 0 0.2 0.2 {}
-T {Range B: an extension string of unbent l=6u strips (34 in A and C, 24 in B, three times the range A string) is shorted in range A by a PMOS at the virtual ground} 0 -150 0 0 0.2 0.2 {}
+T {Range B: an extension string of unbent l=8u strips (34 in A and C, 24 in B, four times the range A string) is shorted in range A by a PMOS at the virtual ground. Five times the degeneration keeps range B as linear at full scale as range A} 0 -150 0 0 0.2 0.2 {}
 T {Cell A, 12 units} 0 -60 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MTAP[11:0] l=2u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=la1 lab=vbp}

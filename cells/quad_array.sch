@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Switch finger w=0.5u l=0.13u: about 0.65 V of Vgs at 15 uA puts the fold nodes low enough for the PMOS input devices} 0 -300 0 0 0.25 0.25 {}
+T {Switch finger w=0.3u l=0.13u: its Vgs at 18 uA puts the fold nodes low enough for the PMOS input devices at fs_hot, and the narrow finger keeps the fold nodes light} 0 -300 0 0 0.25 0.25 {}
 T {Quad A, 12 fingers a switch, LO 0 deg} 0 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MA1 l=0.13u w=3.6u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=lo0_p}
@@ -115,7 +115,7 @@ C {lab_pin.sym} -20 1000 0 0 {name=l81 lab=vdd}
 C {lab_pin.sym} 20 970 0 0 {name=l82 lab=vdd}
 C {lab_pin.sym} 20 1030 0 0 {name=l83 lab=dum}
 C {lab_pin.sym} 20 1000 0 0 {name=l84 lab=vss}
-T {15 uA, 0.3 of the bias unit} 200 1060 0 0 0.2 0.2 {}
+T {One finger of the bias unit, 17 uA} 200 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1100 0 0 {name=MRS l=1.5u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 1100 0 0 {name=l85 lab=vbn}
 C {lab_pin.sym} 220 1070 0 0 {name=l86 lab=dum}

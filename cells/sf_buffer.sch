@@ -29,7 +29,7 @@ C {lab_pin.sym} 580 0 0 0 {name=l13 lab=g_n}
 C {lab_pin.sym} 620 -30 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} 620 30 0 0 {name=l15 lab=out_n}
 C {lab_pin.sym} 620 0 0 0 {name=l16 lab=vss}
-T {Sinks of five bias units, 250 uA in range A} 400 120 0 0 0.2 0.2 {}
+T {Sinks of fifteen bias fingers, 250 uA in range A} 400 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MSP l=1.5u w=52.5u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 200 0 0 {name=l17 lab=vbn}
 C {lab_pin.sym} 420 170 0 0 {name=l18 lab=out_p}

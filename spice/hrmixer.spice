@@ -16,15 +16,10 @@ xbuf load_p load_n out_p out_n ibias vdd vss sf_buffer
 * eight-phase LO
 xlo clk_p clk_n rst_n ibias lo0_p lo0_n lo45_p lo45_n lo90_p lo90_n lo135_p lo135_n vdd vss lo_gen
 
-* estimated wire loads
+* estimated wire loads outside the drawn cells; the fold nets lie inside them, because
+* gm_array and quad_array abut along the fold pins
 cw_bb_p bb_p vss 20f
 cw_bb_n bb_n vss 20f
-cw_fa_p fa_p vss 10f
-cw_fa_n fa_n vss 10f
-cw_fb_p fb_p vss 12f
-cw_fb_n fb_n vss 12f
-cw_fc_p fc_p vss 10f
-cw_fc_n fc_n vss 10f
 cw_load_p load_p vss 25f
 cw_load_n load_n vss 25f
 cw_out_p out_p vss 10f
