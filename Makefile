@@ -43,7 +43,7 @@ check: netlists layout extracted
 spectrum: netlists
 	signoff sim signoff/azohrmixer.toml hr_a --corner tt --samples 0
 	$(PYTHON) -m measure.plot --file build/signoff/azohrmixer.sim.hr_a/spec/hr_a/tt/hr.txt \
-		--fif 367.6e6 --periods 8 --png build/hr_a_spectrum.png
+		--fif 367.6e6 --periods 4 --png build/hr_a_spectrum.png
 
 clean:
 	rm -rf build
@@ -68,8 +68,11 @@ EXTRACTED := $(addprefix build/extracted/,$(addsuffix .reduced.spice,$(DRAWN)))
 
 extracted: $(EXTRACTED)
 
-build/extracted/%.reduced.spice: build/layout/%.gds build/xschem/%.spice layout/reduce.py
-	signoff extract signoff/$*.toml $*
+# signoff extract returns the project's own netlist once the configuration names one, so
+# Magic's extraction is taken through a copy of the configuration without it
+build/extracted/%.reduced.spice: build/layout/%.gds build/xschem/%.spice layout/reduce.py signoff/%.toml
+	grep -v '^extracted' signoff/$*.toml > build/$*.magic.toml
+	signoff extract build/$*.magic.toml $*
 	$(PYTHON) -m layout.reduce build/extracted/$*.spice $@
 
 layout-png: $(addprefix doc/,$(addsuffix .png,$(DRAWN)))

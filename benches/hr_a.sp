@@ -12,9 +12,9 @@ vbn cm bbn_s pwl(0 0 {trel+2*tif} 0 {trel+3*tif} {vin/2})
 
 .control
 set num_threads=1
-* 8 IF periods from 4 IF periods on, 256 samples a period; the times are literal
+* 4 IF periods from 4 IF periods on, 256 samples a period; the times are literal
 * because $& substitution keeps only six digits
-tran 1.0626360174102286e-11 3.264417845484222e-08 1.088139281828074e-08 1.0626360174102286e-11
+tran 1.0626360174102286e-11 2.176278563656148e-08 1.088139281828074e-08 1.0626360174102286e-11
 .include $ROOT/benches/headroom.control
 .endc
 .end

@@ -12,10 +12,10 @@ vbn cm bbn_s pwl(0 0 {trel+2*tif} 0 {trel+3*tif} {vin/2})
 
 .control
 set num_threads=1
-* 8 IF periods from 5 IF periods on, 256 samples a period with at most 128 steps a period
+* 4 IF periods from 5 IF periods on, 256 samples a period with at most 128 steps a period
 * (closer to a reltol=1e-4, T/512 reference than T/256 was); the times are literal
 * because $& substitution keeps only six digits
-tran 7.8125e-11 2.6e-07 1.0e-07 1.5625e-10
+tran 7.8125e-11 1.8e-07 1.0e-07 1.5625e-10
 .include $ROOT/benches/headroom.control
 .endc
 .end

@@ -46,25 +46,46 @@ C {lab_pin.sym} 180 500 0 0 {name=l25 lab=ibias}
 C {lab_pin.sym} 220 470 0 0 {name=l26 lab=fr}
 C {lab_pin.sym} 220 530 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 220 500 0 0 {name=l28 lab=vss}
-T {Strings of 25 and 31 segments: sr stands for the pairs' source nodes, 0.45 of the switch Vgs below vdd, where the tail and input windows balance} 400 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 400 500 0 0 {name=RDH w=0.5e-6 l=50e-6 model=rsil body=vss spiceprefix=X b=24 m=1}
+T {Strings of 27 and 30 segments: sr stands for the pairs' source nodes, 0.47 of the switch Vgs below vdd, where the tail and input windows balance} 400 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 400 500 0 0 {name=RDH w=0.5e-6 l=50e-6 model=rsil body=vss spiceprefix=X b=26 m=1}
 C {lab_pin.sym} 400 470 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 400 530 0 0 {name=l30 lab=sr}
-C {sg13g2_pr/rsil.sym} 500 500 0 0 {name=RDL w=0.5e-6 l=50e-6 model=rsil body=vss spiceprefix=X b=30 m=1}
+C {sg13g2_pr/rsil.sym} 500 500 0 0 {name=RDL w=0.5e-6 l=50e-6 model=rsil body=vss spiceprefix=X b=29 m=1}
 C {lab_pin.sym} 500 470 0 0 {name=l31 lab=sr}
 C {lab_pin.sym} 500 530 0 0 {name=l32 lab=fr}
-T {Input device at a unit's current density (a quarter of its width and current), a Vsg below sr, so bb_cm follows the input pairs' Vsg over process, supply and temperature} 0 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=MPR l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Input device at a unit's current density (a twentieth of its width and current), a Vsg below sr, so bb_cm follows the input pairs' Vsg over process, supply and temperature. The small current keeps its drop across the upper string to a few millivolts} 0 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=MPR l=0.5u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 700 0 0 {name=l33 lab=bb_cm}
 C {lab_pin.sym} 20 670 0 0 {name=l34 lab=sr}
 C {lab_pin.sym} 20 730 0 0 {name=l35 lab=bb_cm}
 C {lab_pin.sym} 20 700 0 0 {name=l36 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 700 0 0 {name=MPS l=3u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 700 0 0 {name=MPS l=3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 700 0 0 {name=l37 lab=ibias}
 C {lab_pin.sym} 220 670 0 0 {name=l38 lab=bb_cm}
 C {lab_pin.sym} 220 730 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 220 700 0 0 {name=l40 lab=vss}
 C {opin.sym} 700 80 0 0 {name=p3 lab=bb_cm}
+T {In range B one more tail finger joins the PMOS diode, so the tails take less of the sink current and the pairs keep their full-scale window at ff, 1.08 V and 105 C} 0 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MPB l=2u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 900 0 0 {name=l41 lab=vbp}
+C {lab_pin.sym} 20 870 0 0 {name=l42 lab=vdd}
+C {lab_pin.sym} 20 930 0 0 {name=l43 lab=pb}
+C {lab_pin.sym} 20 900 0 0 {name=l44 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 900 0 0 {name=MPBS l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 900 0 0 {name=l45 lab=rsel_b}
+C {lab_pin.sym} 220 870 0 0 {name=l46 lab=pb}
+C {lab_pin.sym} 220 930 0 0 {name=l47 lab=vbp}
+C {lab_pin.sym} 220 900 0 0 {name=l48 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=MIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 900 0 0 {name=l49 lab=range_sel}
+C {lab_pin.sym} 420 870 0 0 {name=l50 lab=vdd}
+C {lab_pin.sym} 420 930 0 0 {name=l51 lab=rsel_b}
+C {lab_pin.sym} 420 900 0 0 {name=l52 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 900 0 0 {name=MIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 900 0 0 {name=l53 lab=range_sel}
+C {lab_pin.sym} 620 870 0 0 {name=l54 lab=rsel_b}
+C {lab_pin.sym} 620 930 0 0 {name=l55 lab=vss}
+C {lab_pin.sym} 620 900 0 0 {name=l56 lab=vss}
 C {iopin.sym} 700 0 0 0 {name=p1 lab=ibias}
 C {ipin.sym} 700 40 0 0 {name=p2 lab=range_sel}
 C {opin.sym} 700 120 0 0 {name=p4 lab=vbp}
