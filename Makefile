@@ -10,7 +10,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists test signoff check spectrum crossings clean
+.PHONY: all netlists test signoff check spectrum crossings mismatch-dc clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -102,3 +102,7 @@ crossings: netlists build/crossings.toml
 		signoff sim build/crossings.toml $$bench --corner $$corner --samples 0 2>&1 | grep "^$$bench "; \
 		done > build/crossings/$$bench.txt ) & done; wait
 	cat $(addprefix build/crossings/,$(addsuffix .txt,$(CROSSING_BENCHES)))
+
+# Weights and offset currents of the three transconductor cells over 300 mismatch samples
+mismatch-dc: netlists extracted
+	signoff sim signoff/azohrmixer.toml gm_offset --corner tt --samples 300 | grep "^gm_offset"

@@ -1,75 +1,122 @@
-LO generator with its switch loads, range A clock of 1470.4 MHz
-.include $ROOT/spice/lo_gen.spice
-
-.param fclk = 1470.4e6
-.param tclk = {1/fclk}
-.param tedge = {0.075*tclk}
-.param tdelay = {0.25*tclk}
-.param trel = {tdelay + 3.75*tclk}
+lo_a: LO generator in the whole mixer, range A clock of 1470.4 MHz
+.param fif = 367.6e6
 .param rsel = 0
-.param rload = 370
-.param ifold_a = 180u
-.param ifold_b = 255u
+.include $ROOT/benches/mixer_fixture.spice
 
-* supplies, the LO generator on its own
-vlo vdd_lo 0 {vdd}
-vsup vdd 0 {vdd}
+* baseband held at bb_cm
+vbp bbp_s cm 0
+vbn cm bbn_s 0
 
-* bias
-iref vdd ibias 50u
-vrange range_sel 0 {rsel*vdd}
-xbias ibias range_sel vbp vdd 0 bias_ref
+* clock
+* clk_p crosses mid-rail rising at tp0 + n tclk. It runs nrun periods, stops high for thold, runs nmid
+* periods, stops low for thold and runs on. Each stop is a step source in series with the pulse
+* sources, so that nothing holds the time step down while the clock stands.
+.param thold = 2u
+.param nrun = 40
+.param nmid = 2
+.param tstart = {tclk/2}
+.param tp0 = {tstart + tedge/2}
+.param thigh = {tstart + nrun*tclk}
+.param tmid = {thigh + tclk/2 + thold}
+.param tlow = {tmid + nmid*tclk}
+.param tend = {tlow + tclk/2 + thold}
 
-* clock and clear
-* rst_n rises three quarters of a clock period after a clk_p edge. The receiver delays ckp by 0.1 to
-* 0.3 ns, so the release never falls between a clk_p edge and the ckp edge it makes.
-vclk_p clk_p_src 0 pulse(0 {vdd} {tdelay} {tedge} {tedge} {tclk/2-tedge} {tclk})
-vclk_n clk_n_src 0 pulse({vdd} 0 {tdelay} {tedge} {tedge} {tclk/2-tedge} {tclk})
-rclk_p clk_p_src clk_p 50
-rclk_n clk_n_src clk_n 50
-vrst rst_n 0 pwl(0 0 {trel} 0 {trel+tedge} {vdd})
+vcp1 clkp_s cp1 pulse(0 {vdd} {tstart} {tedge} {tedge} {tclk/2-tedge} {tclk} {nrun})
+vcp2 cp1 cp2 pwl(0 0 {thigh} 0 {thigh+tedge} {vdd})
+vcp3 cp2 cp3 pulse(0 {-vdd} {tmid} {tedge} {tedge} {tclk/2-tedge} {tclk} {nmid})
+vcp4 cp3 cp4 pwl(0 0 {tlow} 0 {tlow+tedge} {-vdd})
+vcp5 cp4 0 pulse(0 {vdd} {tend} {tedge} {tedge} {tclk/2-tedge} {tclk})
 
-* LO generator
-xlo clk_p clk_n rst_n ibias lo0_p lo0_n lo45_p lo45_n lo90_p lo90_n lo135_p lo135_n vdd_lo 0 lo_gen
+vcn1 clkn_s cn1 pulse({vdd} 0 {tstart} {tedge} {tedge} {tclk/2-tedge} {tclk} {nrun})
+vcn2 cn1 cn2 pwl(0 0 {thigh} 0 {thigh+tedge} {-vdd})
+vcn3 cn2 cn3 pulse(0 {vdd} {tmid} {tedge} {tedge} {tclk/2-tedge} {tclk} {nmid})
+vcn4 cn3 cn4 pwl(0 0 {tlow} 0 {tlow+tedge} {vdd})
+vcn5 cn4 0 pulse(0 {-vdd} {tend} {tedge} {tedge} {tclk/2-tedge} {tclk})
 
-* switch loads
-xquad out_p out_n fa_p fa_n fb_p fb_n fc_p fc_n lo0_p lo0_n lo45_p lo45_n lo90_p lo90_n lo135_p lo135_n
-+ ibias vdd 0 quad_array
-rout_p vdd out_p {rload}
-rout_n vdd out_n {rload}
-ifa_p fa_p 0 {ifold_a}
-ifa_n fa_n 0 {ifold_a}
-ifb_p fb_p 0 {ifold_b}
-ifb_n fb_n 0 {ifold_b}
-ifc_p fc_p 0 {ifold_a}
-ifc_n fc_n 0 {ifold_a}
+* reset
+* Release k comes ph_k of a period after a clk_p rise, and rst_n falls again hold later, at least
+* 1.3 periods before the next release. The last release, half a period from any clk_p edge,
+* starts the counter for the stops.
+.param ph0 = 0
+.param ph1 = 0.125
+.param ph2 = 0.25
+.param ph3 = 0.375
+.param ph4 = 0.625
+.param ph5 = 0.75
+.param ph6 = 0.875
+.param ph7 = 0.5
+.param tr = {tedge/2}
+.param hold = {3.75*tclk}
+.param r0 = {tp0 + (1 + ph0)*tclk}
+.param r1 = {tp0 + (6 + ph1)*tclk}
+.param r2 = {tp0 + (11 + ph2)*tclk}
+.param r3 = {tp0 + (16 + ph3)*tclk}
+.param r4 = {tp0 + (21 + ph4)*tclk}
+.param r5 = {tp0 + (26 + ph5)*tclk}
+.param r6 = {tp0 + (31 + ph6)*tclk}
+.param r7 = {tp0 + (37 + ph7)*tclk}
 
-* state 0100 for the second run; in the first the clear overrides it at once
-.ic v(xlo.q0)=0 v(xlo.qb0)={vdd} v(xlo.xff0.ma)=0 v(xlo.xff0.mb)={vdd}
-.ic v(xlo.q1)={vdd} v(xlo.qb1)=0 v(xlo.xff1.ma)={vdd} v(xlo.xff1.mb)=0
-.ic v(xlo.q2)=0 v(xlo.qb2)={vdd} v(xlo.xff2.ma)=0 v(xlo.xff2.mb)={vdd}
-.ic v(xlo.q3)=0 v(xlo.qb3)={vdd} v(xlo.xff3.ma)=0 v(xlo.xff3.mb)={vdd}
+vrst rst_s 0 pwl(0 0 {r0-tr} 0 {r0+tr} {vdd} {r0+hold-tr} {vdd} {r0+hold+tr} 0
++ {r1-tr} 0 {r1+tr} {vdd} {r1+hold-tr} {vdd} {r1+hold+tr} 0 {r2-tr} 0 {r2+tr} {vdd}
++ {r2+hold-tr} {vdd} {r2+hold+tr} 0 {r3-tr} 0 {r3+tr} {vdd} {r3+hold-tr} {vdd} {r3+hold+tr} 0
++ {r4-tr} 0 {r4+tr} {vdd} {r4+hold-tr} {vdd} {r4+hold+tr} 0 {r5-tr} 0 {r5+tr} {vdd}
++ {r5+hold-tr} {vdd} {r5+hold+tr} 0 {r6-tr} 0 {r6+tr} {vdd} {r6+hold-tr} {vdd} {r6+hold+tr} 0
++ {r7-tr} 0 {r7+tr} {vdd})
+
+* forced state 0100 for the second run, with the synchroniser released. In the first run the clear
+* overrides it at once. clk_p starts low, so the masters of ff0 and ff2 follow their data and those
+* of ff1 and ff3 hold what their outputs show.
+.ic v(xdut.xlo.q0)=0 v(xdut.xlo.qb0)={vdd} v(xdut.xlo.xff0.ma)={vdd} v(xdut.xlo.xff0.mb)=0
+.ic v(xdut.xlo.q1)={vdd} v(xdut.xlo.qb1)=0 v(xdut.xlo.xff1.ma)={vdd} v(xdut.xlo.xff1.mb)=0
+.ic v(xdut.xlo.q2)=0 v(xdut.xlo.qb2)={vdd} v(xdut.xlo.xff2.ma)={vdd} v(xdut.xlo.xff2.mb)=0
+.ic v(xdut.xlo.q3)=0 v(xdut.xlo.qb3)={vdd} v(xdut.xlo.xff3.ma)=0 v(xdut.xlo.xff3.mb)={vdd}
+.ic v(xdut.xlo.xsync.qa)={vdd} v(xdut.xlo.xsync.qba)=0 v(xdut.xlo.xsync.a_ma)={vdd} v(xdut.xlo.xsync.a_mb)=0
+.ic v(xdut.xlo.srst_n)={vdd} v(xdut.xlo.srst)=0 v(xdut.xlo.xsync.b_ma)={vdd} v(xdut.xlo.xsync.b_mb)=0
 
 .control
 set num_threads=1
-option numdgt=10
 set wr_singlescale
 set wr_vecnames
-save clk_p clk_n rst_n lo0_p lo0_n lo45_p lo45_n lo90_p lo90_n lo135_p lo135_n vlo#branch
+option numdgt=10
+save rst_n xdut.xlo.ckp xdut.xlo.ckn xdut.lo0_p xdut.lo0_n xdut.lo45_p xdut.lo45_n xdut.lo90_p xdut.lo90_n
++ xdut.lo135_p xdut.lo135_n vdd#branch
 
-* from the clear
-tran 1p 13.2n 0 5p
-let idd_lo = -vlo#branch
-linearize
-wrdata lo_reset.txt clk_p clk_n rst_n lo0_p lo0_n lo45_p lo45_n lo90_p lo90_n lo135_p lo135_n idd_lo
+* releases and stops, to tend + 2.5 tclk (written out, as $& keeps six digits). The states are
+* judged against the rails and mid-rail only, so a looser reltol serves here. The step grows
+* freely while the clock stands.
+option reltol=5e-3
+tran 10p 4.03128e-06 0 100n
+let idd = -vdd#branch
+let ckp = v(xdut.xlo.ckp)
+let ckn = v(xdut.xlo.ckn)
+let lo0_p = v(xdut.lo0_p)
+let lo0_n = v(xdut.lo0_n)
+let lo45_p = v(xdut.lo45_p)
+let lo45_n = v(xdut.lo45_n)
+let lo90_p = v(xdut.lo90_p)
+let lo90_n = v(xdut.lo90_n)
+let lo135_p = v(xdut.lo135_p)
+let lo135_n = v(xdut.lo135_n)
+wrdata lo_sweep.txt rst_n ckp ckn lo0_p lo0_n lo45_p lo45_n lo90_p lo90_n lo135_p lo135_n idd
 
-* from the forced state, rst_n high throughout
-let vhigh = v(rst_n)[length(v(rst_n)) - 1]
+* forced state with rst_n high throughout, at the project's options again. The pair spacing
+* needs steps of at most 10p; steps of 20p moved it by up to 0.8 ps.
+reset
+let vhigh = @vdd[dc]
 alter @vrst[pwl] = [ 0 $&vhigh 1e-9 $&vhigh ]
-tran 1p 5.5n 0 5p
-let idd_lo = -vlo#branch
-linearize
-wrdata lo_forced.txt clk_p clk_n rst_n lo0_p lo0_n lo45_p lo45_n lo90_p lo90_n lo135_p lo135_n idd_lo
+tran 1p 5.10065e-09 0 10p
+let idd = -vdd#branch
+let ckp = v(xdut.xlo.ckp)
+let ckn = v(xdut.xlo.ckn)
+let lo0_p = v(xdut.lo0_p)
+let lo0_n = v(xdut.lo0_n)
+let lo45_p = v(xdut.lo45_p)
+let lo45_n = v(xdut.lo45_n)
+let lo90_p = v(xdut.lo90_p)
+let lo90_n = v(xdut.lo90_n)
+let lo135_p = v(xdut.lo135_p)
+let lo135_n = v(xdut.lo135_n)
+wrdata lo_forced.txt rst_n ckp ckn lo0_p lo0_n lo45_p lo45_n lo90_p lo90_n lo135_p lo135_n idd
 .endc
 
 .end

@@ -48,7 +48,8 @@ its supply and temperature range.
 
 The same sum sets the input margin against the supply. A fixed common mode fails there,
 because the fold nodes follow vdd while the input sources do not. No fixed value meets the
-tails at slow_cold and the input devices at fast_cold together.
+tails at slow_cold and the input devices at fast_cold together. The offset was later replaced
+by the bb_cm output, below.
 
 Measurement window off by a few ppm
 -----------------------------------
@@ -91,6 +92,142 @@ at higher Vds, and a separate PMOS-fed diode for the sinks added its own error, 
 branch (sinks less tails) magnified. The bias unit is now w=10u l=1.5u, with 0.2 V of
 overdrive in range A, and the sinks hang directly on it. Lengthening the channel alone, with
 the extra diode kept, moved the currents by only a few percent.
+
+Full-scale headroom and the bb_cm replica
+-----------------------------------------
+
+The first core had its margins checked only at the harmonic benches' 100 mV. The DC margin
+benches (margin_a, margin_b) hold rst_n low, so every quad steers one way, and set the input to
+plus and minus 200 mV with bb_cm moved by -50, 0 and +50 mV. On the first core they read the
+input devices at -40 mV and the switches at -11 mV at fs_hot, -68 mV for the input devices at
+ff, 1.08 V, 105 C, and the sinks at 16 mV at slow_hot.
+
+The window a common mode must sit in is about one switch Vgs wide, less the Vdsat of tail and
+input and the swings at full scale, and it moves with that Vgs and with the input's Vsg. bb_cm
+is therefore made by a replica in bias_ref: eight switch fingers with their gate at vdd sit
+where the fold nodes sit, an rsil divider taps 0.47 of their Vgs below vdd (where the tail and
+input sides balance), and an input device at the units' current density hangs a Vsg below
+that tap. A first replica ran its input device at half a unit's current, so its drop across
+the upper string put bb_cm 35 to 50 mV low, which the margin bench prints as
+``cm_centre_error_mv``. At a twentieth of the current the error is within 20 mV at every corner.
+
+The window itself had to grow. What moved it:
+
+============================================  =========================================
+Change                                        Effect (range A, worst corner)
+============================================  =========================================
+tails w=12u to 24u, same length               tail and input sum +40 to +60 mV
+switch fingers 0.5u to 0.3u                   switch margin -18 to +23 mV at fs_hot
+NMOS mirrors all of one 3.5u finger           range B tails no longer 33% high
+one more tail finger in the diode, range B    range B crossing -9 to +1 mV, now +6
+extension strips l=6u to 8u (range B 5x)      range B crossing +2 mV
+============================================  =========================================
+
+The narrower switch fingers raise the switch Vgs, which widens the window and the switch's own
+room, but they lower the fold nodes, which the sinks pay for at slow_hot.
+
+NMOS mirror fingers in range B
+------------------------------
+
+At ff, 1.08 V, 105 C in range B the tails carried 5.0 uA where 3.75 uA was meant. The mirrors
+run in weak inversion at a quarter of the bias, and the reference, the sinks and the PMOS diode
+used fingers of different widths (5, 3.5 and 10 um). A few millivolts of narrow-width threshold
+shift then move the current by tens of percent. Every NMOS mirror now uses the same 3.5u finger
+at l=1.5u and every PMOS mirror the tails' 6u finger at l=2u.
+
+Fold capacitance against headroom
+---------------------------------
+
+Widening the fold devices buys headroom and costs HR3, because the fold-node charge grows with
+their drains. hr_a at fs_hot on the schematic, with the first cut's fold wire estimates:
+
+================================================================  =========
+Sizes                                                             HR3 (dBc)
+================================================================  =========
+first cut                                                         41.5
+tails 24u, inputs 16u, sinks 14u at lower overdrive, switch 0.3u  40.2
+same, switch l=0.18u                                              39.6
+inputs back to 8u                                                 40.7
+inputs 8u, switch 0.22u                                           41.0
+inputs 8u, sinks back to 7u (first cut's overdrive), switch 0.3u  42.5
+================================================================  =========
+
+The last line is the design. Longer switches were again worse, as in the first cut.
+
+Fold sinks at slow_hot
+----------------------
+
+At slow_hot in range A the switch Vgs is near its largest, so the fold nodes sit lowest, and the
+sinks read -48 mV at full scale (DC) and dip further at each commutation. Three attempts were
+recorded against it, each on top of the design above:
+
+1. NMOS reference at lower overdrive (six fingers) and sinks of four fingers: the sinks read
+   -6 mV, but HR3 at fs_hot fell to 40.7 dBc on the schematic, which leaves no room for the
+   drawn fold wiring.
+2. Switch fingers of 0.5u, which raise the fold nodes: the sinks read +17 mV, but the input
+   devices fell to -2 mV and the switches to -5 mV at fs_hot, the input devices to -22 mV at
+   ff, 1.08 V, 105 C, and HR3 at tt fell 0.7 dB.
+3. A larger tail share in range A (17.8 uA tails, so less branch current and higher fold
+   nodes): the sinks read -34 mV and the input devices -22 mV at ff, 1.08 V, 105 C.
+
+The sink's Vdsat and its drain capacitance trade one for one, and the fold nodes cannot rise at
+slow_hot without falling at fs_hot, where the input devices need them low. The rows
+margin_sink_a and transient_sink_a stand open with these figures.
+
+What sets the worst mismatch sample
+-----------------------------------
+
+gm_offset measures each cell's weight and offset current with the fold nodes held at the
+replica's level, once with the tails turned off so that the sinks' part stands alone. Over 20
+samples at tt the sinks give 1.3 to 1.4% (sigma) of each cell's weight at 100 mV, the pairs
+0.3 to 0.4%, and the three weights alone would allow HR3 of at least 44.4 dBc. The whole mixer's
+worst sample read 36.7 dBc (hr_a, schematic, 20 samples), so the cells are not the main term.
+Rerunning that sample with the mismatch of one block switched off (mm_ok=0) gave 41.8 dBc
+without the LO generator's, 45.9 dBc without the quads' and 40.7 dBc without the
+transconductor's. The quads lead: a threshold difference between the two switches of a pair
+changes the fold-node voltage at each commutation, and the fold capacitance dumps that step
+into the load at every edge, an impulse train rich in odd harmonics.
+
+Drawn cells and their fold wiring
+---------------------------------
+
+A first drawing of gm_array placed the units in long rows, 389 x 130 um, and every fold net
+carried 207 to 296 fF of wire (17 fF a unit), ten times the budget. The drawn cell now groups
+each unit's sink above its input device with their drains joined locally, in a 4 x 25 array
+with a quarter of every cell in each quadrant, and each fold net runs on a Metal5 spine to its
+pin. Its fold wire is 2.1 fF a unit, equal within 1.4%, in 162 x 224 um. quad_array adds
+2.0 fF a finger. On the extracted core, core_cap reads 14.1 fF a unit on every fold net
+(spread 0.5%), against 11.8 fF on the schematic with the first estimates, and hr_a at fs_hot
+reads 42.1 dBc extracted against 42.5 dBc on the schematic.
+
+Extracted netlists and the solver
+---------------------------------
+
+Magic extracts every finger as a transistor (about 1,300 in the two cells against 270 in the
+schematics) with 2,570 coupling capacitors, and hr_a at fs_hot ran for more than 15 CPU minutes.
+Timing the first 5.4 ns showed the Sparse 1.3 solver spending 212 of 240 s factoring the
+matrix that the coupling capacitors fill. With KLU the same interval took 50 s, and with the
+fingers of each device merged (layout/reduce.py: same nets, model and length, widths and
+junction areas summed, shorted dummies dropped, every capacitor kept) 12 s, against 17 s for
+the schematic. signoff checks the merged netlist against the schematic like its own
+extraction. The kit's mismatch scales with each device's total area, so a merged device
+draws the spread of the sum of its fingers.
+
+Shorter harmonic windows
+------------------------
+
+The harmonic benches took 8 IF periods. On runs of hr_a and hr_b at fs_hot (extracted) and of
+hr_a at tt (schematic, nominal and its worst mismatch sample), HR3 and HR5 from the first or
+the last 4 of those periods agree with the 8-period figure within 0.05 dB, so the benches now
+take 4 and run a third shorter.
+
+The kit in the environment
+--------------------------
+
+A login shell here may export PDK for another kit, which the Makefile's ``PDK ?=`` accepted.
+xschem then wrote netlists whose devices read "IS MISSING", make kept them, and a harmonic
+bench passed on a mixer with no bias cell. The Makefile pins the kit, deletes a target whose
+recipe failed and rejects a netlist with a missing device, and tests/test_build.py shows both.
 
 LO generator
 ------------

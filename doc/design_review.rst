@@ -3,10 +3,12 @@ Design review
 
 The plan was read before any design work by reviewers who had no part in it and got only the
 requirements and the plan. They worked concrete cases through it and reported the faults they
-could show. A second reading of the plan added two more cases. Each entry below gives the
-failing case, its severity, the fix (or the reason for none) and the test or run that covers
-it. "Run" means the bench or test exists and runs in CI today, on the schematic; "to come"
-means the part it needs is not built yet and stands in ``signoff/pending``.
+could show (cases 1 to 10). The first transistor-level cut was then read the same way, with its
+netlists, its waveforms and stress runs made outside CI (cases 11 to 20), and the revised plan
+once more (cases 21 to 26). Each entry below gives the failing case, its severity, the fix (or
+the reason for none) and the test or run that covers it. "Run" means the bench or test exists
+and runs in CI today; "to come" means the part it needs is not built yet and stands in
+``signoff/pending``. The drawn gm_array and quad_array are simulated extracted in every bench.
 
 .. list-table::
    :header-rows: 1
@@ -88,19 +90,105 @@ means the part it needs is not built yet and stands in ``signoff/pending``.
      - CI budget of 150 CPU minutes, circuit faults aimed at lo_a.
      - Run: the whole sign-off is timed in each CI run.
    * - 11
-     - With a fixed baseband common mode the fold nodes follow vdd and the input devices lose
-       their Vds at 1.32 V. It holds for the plan: no fixed common mode meets both the tails at
-       slow_cold and the input devices at fast_cold.
+     - The fold sinks leave saturation at slow_hot with the benches' own 100 mV input: the fold
+       nodes dip about 55 mV at each commutation.
      - serious
-     - The common mode is a fixed offset below vdd, 0.90 V in range A and 0.70 V in range B,
-       because both the input and switch Vgs fall by about 0.1 V at the quarter bias.
-     - Run: rows input_headroom_a_high_supply and input_headroom_b_high_supply, at 1.32 V
-       and both -40 and 105 C.
+     - Margins of every device kind became rows. The sinks could not be given the room without
+       losing HR3 to fold capacitance, so their rows stand open with three recorded attempts.
+     - Run: margin_sink_a and margin_sink_b (DC, full scale), transient_sink_a and
+       transient_sink_b (harmonic benches, with the dips).
    * - 12
-     - The sequencer's reset release needs the half-period path that the two rings were chosen
-       to avoid, and a missed first edge leaves the phase order wrong until the next reset.
+     - The 200 mV full-scale input does not fit: no fixed common mode serves both the tails
+       (slow_hot) and the input devices (ff, 1.32 V, 105 C).
      - serious
-     - Both rings are held in reset with their common clock stopped low, and the clock is
-       started through the kit's latch-based clock gate, enabled by a rising-edge synchroniser.
-     - To come: the sequencer and its bench, which releases reset at several points of the
-       clock period.
+     - bb_cm output from a replica in bias_ref (a switch at the fold current density and an input
+       device a Vsg below a tap between vdd and its source), wider tails, narrower switch fingers.
+     - Run: margin rows of tail, input, switch, follower and follower sink at every corner.
+   * - 13
+     - The common-mode window about the fixed offset was only 60 mV wide.
+     - serious
+     - bb_cm, with 50 mV of driver error either way designed in.
+     - Run: the margin benches step bb_cm by -50, 0 and +50 mV.
+   * - 14
+     - ff, 1.08 V, 105 C, a crossing inside the specification's ranges, took the input devices
+       out of saturation.
+     - serious
+     - As 12, and in range B one more tail finger in the PMOS diode lowers the tails' share.
+     - Run: margin_a_fast_crossings and margin_b_fast_crossings at ff with 1.08 and 1.32 V, -40
+       and 105 C.
+   * - 15
+     - A reset release 0.125 to 0.5 of a period after a clk_p rise started the counter an edge
+       early or left the LO pairs at half swing.
+     - serious
+     - rst_n is synchronised to the receiver's clock and releases the clear at a fixed phase.
+     - Run: lo_a and lo_b release reset at points spread over a clock period at every corner.
+   * - 16
+     - The LO measurement read a broken LO as clean and counted start edges from a drifting
+       latency estimate.
+     - serious
+     - Latency from the steady state, start edges from the forced run alone, half-swing pairs and
+       double crossings counted as errors.
+     - Run: pytest cases for a half-swing pair, a latency one period off and an early start.
+   * - 17
+     - The flip-flops were dynamic: with the clock stopped at ff, 1.32 V, 105 C both lines of a
+       pair drifted to vdd.
+     - serious
+     - Static storage, complementary rails held by cross-coupling.
+     - Run: lo_a and lo_b stop the clock high and low for 2 us each and restart it.
+   * - 18
+     - Bent degeneration strings came out 1.0% over 17/12.
+     - moderate
+     - Identical unbent strips in series, in the schematic and the layout.
+     - Run: gm_array's own rows gm_ratio_b and gm_ratio_c on the extracted cell, and gm_offset,
+       whose nominal HR3 of the weights reads the 70.8 dBc of 17/12 alone.
+   * - 19
+     - With another kit in $PDK, xschem left a netlist whose devices read "IS MISSING" and the
+       harmonic bench passed on a mixer with no bias cell.
+     - serious
+     - The Makefile pins the kit, deletes a target whose recipe failed and rejects a netlist with
+       a missing device.
+     - Run: tests/test_build.py.
+   * - 20
+     - HR3 at fs_hot fell with the fold-node wire estimates doubled.
+     - moderate
+     - gm_array and quad_array abut along the fold pins, so the fold wiring is drawn and
+       extracted with them.
+     - Run: hr_a and hr_b on the extracted core at every corner.
+   * - 21
+     - No bench applied the full-scale input or a bb_cm error.
+     - serious
+     - DC margin benches margin_a and margin_b: rst_n low, input at plus and minus 200 mV, bb_cm
+       moved 50 mV either way.
+     - Run: the margin rows.
+   * - 22
+     - All of a sink's mismatch reaches the load, and the worst of 20 samples was 2.2 dB over the
+       limit.
+     - serious
+     - gm_offset splits each cell's offset into sink and pair parts. The worst sample of the whole
+       mixer is set by the quads and the LO generator as much as by the sinks.
+     - Run: hr3_mismatch and hr5_mismatch rows with 20 samples; gm_offset (make mismatch-dc for
+       300 samples). To come: the 300-sample harmonic run.
+   * - 23
+     - The sequencer RTL's reset release is a half-period path and a missed first edge leaves the
+       rings out of step.
+     - serious
+     - Rings held in reset with the clock stopped low, started through the kit's latch-based clock
+       gate enabled by a rising-edge synchroniser.
+     - To come: logic_bench and logic_flow.
+   * - 24
+     - In common centroid every fold net spans the array, so its wire capacitance does not scale
+       with the units, and quad B's fold time constant came out shorter.
+     - serious
+     - Fold wiring padded in proportion to the units in both drawn cells.
+     - Run: core_cap prints each fold net's capacitance per unit on the extracted core, row
+       fold_cap_per_unit (spread at most 3%).
+   * - 25
+     - A model with a linear output path is blind to output compression.
+     - moderate
+     - The model applies a static curve of the output path.
+     - To come: im3_model_a and the transistor IM3 make target.
+   * - 26
+     - The lo benches loaded the quads with ideal current sources and resistors.
+     - moderate
+     - The lo benches run the whole mixer, with the baseband at bb_cm.
+     - Run: lo_a and lo_b.
