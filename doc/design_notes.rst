@@ -232,7 +232,7 @@ recipe failed and rejects a netlist with a missing device, and tests/test_build.
 LO generator
 ------------
 
-These were met while building the clock receiver, flip-flop and driver.
+These were met while building the first clock receiver, flip-flop and driver.
 
 - A mirror-loaded receiver with rail-to-rail inputs drove its diode nodes nearly to ground and
   recovered slowly, with 380 ps of delay and 0.67 mA. It became a complementary pair on
@@ -254,14 +254,84 @@ These were met while building the clock receiver, flip-flop and driver.
 - The receiver's final N device was widened to 10 um, because at ss ckp rose 30 ps before ckn
   fell.
 
-Reset release window
---------------------
+Reset release and a stopped clock
+---------------------------------
 
-Releasing rst_n 0.2 to 0.4 of a clock period after a clk_p rising edge at slow_hot lets the
-receiver-delayed edge from before the release load flip-flop 0, which reads as 29 sequence
-errors. The benches release it 0.75 of a period after a clk_p edge, which is clean at every
-corner, and the port table asks for the same. Besides 0.2 to 0.4 and 0.75 of a period, no
-release point has been tried.
+In the first LO generator rst_n cleared the flip-flops directly, so a release 0.125 to 0.5 of a
+period after a clk_p rise either let the counter start on the edge before the release or left
+every pair stepping through half-swing levels until the next reset, and the dynamic flip-flops
+lost their state when the clock stopped (q0 drifted to 0.81 V within 1 us at ff, 1.32 V,
+105 C). The flip-flops are now static: a pass-gate master with weak cross-coupled keepers and
+a clocked-inverter slave with cross-coupled keepers on q and qb, so each flip-flop holds its
+rails complementary. rst_n goes through lo_sync, two of the same flip-flops, the first on clk_p
+and the second on clk_n, so the counter sees the release like data from a clk_n flip-flop and
+always starts from 1000 on a clk_p edge. lo_a and lo_b release rst_n at eight points of a
+period (range B also 100 to 400 ps after a clk_p edge), stop the clock high and low for 2 us
+each, and start a forced 0100 state. Every run reads no sequence error and one start edge,
+at the five corners and at the crossings below.
+
+These were met on the way:
+
+- With both synchroniser stages on one clock edge, the second stage's master read the first
+  stage's output while only a keeper held it, and pulled it back. Clocking the stages on clk_p
+  and clk_n, as in the counter, means each master reads a driven output.
+- While the second stage was transparent with its master at 1, its output fought the clear,
+  so the counter cleared only after the next clock half and a release 0.875 of a period after
+  assertion found the LO at 0001. Master-clear devices in both stages fixed it.
+- Flip-flop 0's master holds 1 in reset, so with clk_p high its output fights the clear. With a
+  2u clear PMOS, qb0 fell to 0.53 V at fs, 1.08 V, 105 C; 3u keeps it above 0.73 V.
+- At slow_cold in range B a release 215 ps before the receiver's clk_p edge missed that edge,
+  because rst_n's own 300 ps rise had not reached the master's threshold. The measurement
+  allows 0.15 ns plus the measured rise on both sides of an edge.
+- Steps of 20 ps (range A) moved the pair spacing by 0.8 ps, and 100 ps (range B, slow_hot) by
+  2.6 ps. The forced run takes 10 ps and 30 ps, which agree with 2 to 5 ps steps within
+  0.03 ps.
+- A 1 ns step limit made each 2 us stop cost 2000 time points. The stops are step sources in
+  series with the clock and the sweep has no step limit, so a stop costs about 75 points.
+- The forced 0100 state leaves lo0's first pulse two edges long, which the crossing check
+  counted as errors. Crossings are counted from the join on.
+
+rst_n must stay low for about a clock period for a clean clear; the benches hold it at least
+1.3 periods in range A and one in range B. In range B the receiver delay moves by up to 70 ps
+around each release, because the LO lines kick the shared ibias node through the quads' dummy
+bias, which does no harm to the sequence.
+
+Crossings
+---------
+
+Every block's shortest bench was run once, outside CI, at crossings that no corner covers
+(``make crossings``): ss at 1.32 V and -40 C (ss_cold_high), ff at 1.08 V and 105 C
+(ff_hot_low), fs at 1.32 V and -40 C (fs_cold_high), sf at 1.08 V and 105 C (sf_hot_low), and
+rsil against the transistors (ss, 1.08 V, 105 C with res bcs, ss_hot_res_bcs; ff with res wcs
+at -40 C, 1.32 V, ff_cold_res_wcs, and at 105 C, 1.08 V, ff_hot_low_res_wcs). Figures are the
+worst of each bench, extracted core, mV for margins and dBc for HR.
+
+==================  ============  ============  ========  ========
+Crossing            margin_a      margin_b      hr_a HR3  hr_b HR3
+==================  ============  ============  ========  ========
+ss_cold_high        all >= 145    all >= 128    49.1      55.4
+ff_hot_low          input 10.8    input 1.0     44.2      48.5
+fs_cold_high        all >= 96     all >= 92     49.1      54.5
+sf_hot_low          sink -22.5    all >= 31     44.2      48.6
+ss_hot_res_bcs      sink -44.7    all >= 47     45.4      49.9
+ff_cold_res_wcs     all >= 79     all >= 78     48.3      53.3
+ff_hot_low_res_wcs  switch -33.8  switch -72.7  41.2      44.4
+==================  ============  ============  ========  ========
+
+lo_a and lo_b read no sequence error and one start edge at ss_cold_high, ff_hot_low,
+fs_cold_high, sf_hot_low, ss_hot_res_bcs and ff_hot_low_res_wcs, and lo_a also at
+ff_cold_res_wcs. At ff, 1.32 V, 105 C with the clock stopped the whole mixer draws 3.7 mA
+stopped against 5.3 mA running. lo_b at ff_cold_res_wcs stopped 10 ns into its sweep with a
+time step too small at the ibias node. Its sweep runs at reltol 5e-3 to save time, and the
+same deck at 1e-3 reads no sequence error and one start edge, so we took it as the bench's
+tolerance rather than the circuit.
+The sinks at sf_hot_low and ss_hot_res_bcs fail
+for the reason of the sink rows above. At ff_hot_low_res_wcs the load drop of hot, high rsil
+meets the small switch Vgs of fast devices, and the on switch leaves saturation at full scale
+in both ranges (at 100 mV the transient switch margin of hr_a is still 16 mV, and hr_b's reads
+-16 mV). Both stand in
+signoff/pending. The ff, 1.08 V, 105 C case is a row of its own at both supplies and
+temperatures (margin_a_fast_crossings, margin_b_fast_crossings).
 
 Numerical floor of the harmonic benches
 ---------------------------------------

@@ -12,54 +12,76 @@ AC-coupled NMOS followers drive the next stage.
 bb_p, bb_n ──┬── gm A (12 units) ── quad A (LO 0°)  ──┐
              ├── gm B (17 units) ── quad B (LO 45°) ──┼── rsil load ── cmim ── followers ── out_p, out_n
              └── gm C (12 units) ── quad C (LO 90°) ──┘                                    (0.3 pF each)
-clk_p, clk_n, rst_n ── clock receiver ── Johnson counter ── 4 identical drivers ── 0°, 45°, 90°, 135° pairs
-ibias, range_sel ── bias reference ── tails, fold sinks, followers; range_sel also switches load and degeneration
+clk_p, clk_n, rst_n ── clock receiver, reset synchroniser ── Johnson counter ── 4 identical drivers ── 0°, 45°, 90°, 135° pairs
+ibias, range_sel ── bias reference ── tails, fold sinks, followers, bb_cm; range_sel also switches load and degeneration
 ```
 
 Range A covers an IF of 327.6 to 367.6 MHz at full bias. Range B covers 40 to 50 MHz at a
-quarter of the bias, with the degeneration four times larger and the load 3.4 times, for
-low-power operation at the same gain.
+quarter of the bias, with the degeneration five times larger and the load 3.4 times, for
+low-power operation at about the same gain.
 
 The transconductor is folded, because NMOS quads stacked on NMOS input devices do not fit in
 1.08 V. Each unit is a PMOS pair with a PMOS tail a side and rsil degeneration between the
 sources, and NMOS fold sinks take the tails' current. The quads' sources sit on the fold
-nodes, one switch Vgs below vdd, so the baseband common mode is specified as an offset below
-vdd too. Both Vgs shrink at a quarter of the bias, so the offset is 0.90 V in range A and
-0.70 V in range B. The design notes in doc/ keep the failures met on the way, and
-doc/design_review.rst the cases found in the plan.
+nodes, one switch Vgs below vdd, and the input pairs must sit between those nodes and their
+tails, so the window for the baseband common mode moves with process, supply, temperature and
+range. The IP therefore gives its driver the common mode as an output, bb_cm, from a replica of
+a switch and an input device in the bias reference. The transconductor (gm_array) and the
+quads (quad_array) are drawn in common centroid and abut along the fold nodes, so the fold
+wiring is extracted with them. The design notes in doc/ keep the failures met on the way, and
+doc/design_review.rst the cases found in the plan and in the first cut.
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaf cells with junction areas and estimated
-wire loads, the LO generator as transistors), simulated by `signoff run signoff/azohrmixer.toml`
-on this commit. Each names the bench that made it. "Worst" is over the five corners of the
-specification (tt, slow_cold, slow_hot, fast_cold, fs_hot), and the corner is given.
+Every figure below comes from `signoff run signoff/azohrmixer.toml` in a CI run of this design
+from a fresh clone. The transconductor and the quads are simulated extracted from their drawn
+layouts (Magic's extraction with every finger merged per device, wire capacitance included);
+the bias reference, load, followers and LO generator are simulated as schematics with junction
+areas and estimated wire loads. "Worst" is over the five corners of the specification (tt,
+slow_cold, slow_hot, fast_cold, fs_hot), and the corner is given.
 
 | Figure | Limit | Typical | Worst | Bench |
 |---|---|---|---|---|
-| HR3, range A, 367.6 MHz, 100 mV DC input | at least 40 dBc | 46.4 dBc | 41.5 dBc (fs_hot) | hr_a |
-| HR5, range A | at least 40 dBc | 48.6 dBc | 44.6 dBc (fs_hot) | hr_a |
-| HR3, range B, 50 MHz | at least 40 dBc | 51.1 dBc | 46.5 dBc (fs_hot) | hr_b |
-| HR5, range B | at least 40 dBc | 51.1 dBc | 45.9 dBc (fs_hot) | hr_b |
-| HR3 / HR5, worst of 20 mismatch samples, range A | at least 32 dBc | | 34.2 / 39.2 dBc | hr_a at tt, 20 fixed seeds |
-| HR3 / HR5, worst of 20 mismatch samples, range B | at least 32 dBc | | 39.6 / 42.9 dBc | hr_b at tt, 20 fixed seeds |
-| Conversion gain per sideband, range A, tone at IF/32 | at least -9 dB | -6.5 dB | -7.2 dB (fast_cold) | cg_a |
-| Conversion gain per sideband, range B | at least -9 dB | -6.1 dB | -6.6 dB (fast_cold) | cg_b |
-| Supply current, range A, whole mixer | at most 6 mA | 4.52 mA | | hr_a at tt |
-| Supply current, range B, whole mixer | at most 1.2 mA | 1.06 mA | | hr_b at tt |
-| LO states off the Johnson sequence | 0 | 0 | 0 | lo_a, lo_b |
+| HR3, range A, 367.6 MHz, 100 mV DC input | at least 40 dBc | 46.4 dBc | 41.8 dBc (fs_hot) | hr_a |
+| HR5, range A | at least 40 dBc | | 46.9 dBc (fs_hot) | hr_a |
+| HR3, range B, 50 MHz | at least 40 dBc | 50.9 dBc | 47.4 dBc (fs_hot) | hr_b |
+| HR5, range B | at least 40 dBc | | 47.2 dBc (slow_hot) | hr_b |
+| HR3 / HR5, worst of 20 mismatch samples, range A | at least 32 dBc | | 37.7 / 41.9 dBc | hr_a at tt, 20 fixed seeds |
+| HR3 / HR5, worst of 20 mismatch samples, range B | at least 32 dBc | | 39.1 / 42.2 dBc | hr_b at tt, 20 fixed seeds |
+| Conversion gain per sideband, range A, tone at IF/32 | at least -9 dB | -6.7 dB | -7.5 dB (fast_cold) | cg_a |
+| Conversion gain per sideband, range B | at least -9 dB | -5.7 dB | -6.8 dB (fast_cold) | cg_b |
+| Supply current, range A, whole mixer | at most 6 mA | 4.87 mA | | hr_a at tt |
+| Supply current, range B, whole mixer | at most 1.2 mA | 1.16 mA | | hr_b at tt |
+| LO states off the Johnson sequence, any reset release, clock stopped high and low | 0 | 0 | 0 | lo_a, lo_b |
 | Edges to join the sequence from state 0100 | at most 2 | 1 | 1 | lo_a, lo_b |
-| LO pair spacing error (budget 1.5 ps) | | 0.24 ps | 0.29 ps (range A, slow_hot) | lo_a, lo_b |
-| Input device margin at 1.32 V and 105 C | at least 0 mV | | 14 mV (A), 21 mV (B) | hr_a, hr_b at fast_cold taken hot |
+| Vds less Vdsat at 200 mV full scale, bb_cm off by 50 mV, range A: tail, input, switch, follower | at least 0 mV | | 27, 34, 34, 337 mV (fs_hot) | margin_a |
+| The same, range B | at least 0 mV | | 22, 16, 6, 278 mV (fs_hot) | margin_b |
+| Worst of every device kind at ff, 1.08 and 1.32 V, -40 and 105 C | at least 0 mV | | 10.8 mV (A), 1.0 mV (B), both at 1.08 V, 105 C | margin_a, margin_b |
+| Fold sinks at full scale, range A / range B | at least 0 mV | | -48 mV (slow_hot) / 171 mV | margin_a, margin_b |
+| Fold sinks through commutation, 100 mV input, range A / range B | at least 0 mV | | -72 mV (slow_hot) / 151 mV | hr_a, hr_b |
+| Spread of the fold capacitance per unit | at most 3% | 0.5% | 0.9% (fs_hot) | core_cap |
 
-The stretch row of HR3 at least 50 dBc over mismatch is missed (34.2 dBc in range A, 39.6 dBc
-in range B). The IM3 row, the model's agreement with the transistors, the logic rows, the
-drawn blocks and the planted faults are not built yet and stand in `signoff/pending`.
+The fold sinks of range A leave saturation at slow_hot, both at full scale and in the dips at
+each commutation with the benches' 100 mV. Three attempts to make room for them cost HR3 or the
+input devices' room at fs_hot (design notes, "Fold sinks at slow_hot"), so both rows stand
+open in `signoff/pending` with these figures. The stretch row of HR3 at least 50 dBc over
+mismatch is missed (37.7 dBc in range A, 39.1 dBc in range B). The IM3 row, the model's
+agreement with the transistors and the logic rows are not built yet.
+
+Both drawn cells are clean in DRC and LVS (`signoff run signoff/gm_array.toml` and
+`signoff/quad_array.toml`). gm_array is 162 x 224 um, and its cells' DC transconductance ratios
+on the extracted netlist read within 1e-7 % of 17/12 and 1 (the capacitance-only extraction
+leaves out the metal between strips). quad_array is 55 x 59 um, and its eight LO lines'
+capacitance spreads by at most 0.84% (slow_hot).
+
+| gm_array | quad_array |
+|---|---|
+| ![gm_array layout](doc/gm_array.png) | ![quad_array layout](doc/quad_array.png) |
 
 ![Range A output spectrum at typical](doc/hr_a_spectrum.png)
 
-The spectrum above is the differential output of hr_a at typical, written by `measure/plot.py`
-from that run (`make spectrum` makes the same plot in build/). The 7th and 9th harmonics are
+The spectrum above is the differential output of hr_a at typical in that CI run, written by
+`measure/plot.py` (`make spectrum` makes the same plot in build/). The 7th and 9th harmonics are
 the ones an eight-step sine keeps.
 
 ## Ports
@@ -67,28 +89,33 @@ the ones an eight-step sine keeps.
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| bb_p, bb_n | input | Baseband, 200 mV peak differential full scale. The common mode tracks the supply: vdd - 0.90 V in range A and vdd - 0.70 V in range B |
+| bb_p, bb_n | input | Baseband, 200 mV peak differential full scale. The driver's common-mode loop must hold their common mode at bb_cm within 50 mV either way; the benches drive each side through 200 ohm |
+| bb_cm | output | Common-mode reference for the baseband driver. It is a bias-level node for the driver's loop to sense, so it must not be loaded with DC current |
 | clk_p, clk_n | input | LO clock at four times the IF, rail to rail, 50% duty |
-| rst_n | input | Low holds the counter at 0000. Release it 0.75 of a clock period after a clk_p rising edge, as the benches do. A release 0.2 to 0.4 of a period after that edge corrupts the count at slow_hot |
+| rst_n | input | Asynchronous. Low holds the counter at 0000 and must stay low for at least one clock period. It may rise at any point of the clock period; the counter then starts from 1000 on the second clk_p edge |
 | range_sel | input | Static. Low selects range A, high selects range B |
 | ibias | input | 50 uA into a diode-connected NMOS |
 | out_p, out_n | output | IF output of the source followers, for a load of 0.3 pF each |
 
 ## Running it
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice, make, Python 3.11
-and `signoff`, the project's sign-off tool. Python packages are in `requirements.txt`.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice, Magic, netgen,
+KLayout, make, Python 3.11 and `signoff`, the project's sign-off tool. Python packages are in
+`requirements.txt`.
 
 ```
 python3 -m venv .venv && .venv/bin/pip install -r requirements.txt && export PATH=$PWD/.venv/bin:$PATH
 make spectrum    # range A harmonic bench at typical: prints HR3 and HR5, writes build/hr_a_spectrum.png
-make check       # the tests: pytest, then the whole sign-off
+make check       # the tests: pytest, then the sign-off of both drawn cells and of the whole mixer
+make crossings   # the benches once at crossings of process, supply, temperature and rsil
+make mismatch-dc # the transconductor cells' weights and offsets over 300 mismatch samples
 ```
 
 `make check` ends with the verdict of `signoff run signoff/azohrmixer.toml`. Only its last line
-SIGNOFF PASS means signed off. `.ci/run` installs the Python packages and runs `make check`; on
-an 8-core machine it took 547 s of wall time and 64 CPU minutes. SIGNOFF OPEN means that everything that failed is listed, with
-its reason, in `signoff/pending`, which CI prints.
+SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed, with
+its reason, in `signoff/pending`, which CI prints. `.ci/run` installs the Python packages and
+runs `make check`; from a fresh clone on an 8-core machine it took 1126 s of wall time and
+119 CPU minutes.
 
 ## Layout of the repository
 
@@ -96,8 +123,9 @@ its reason, in `signoff/pending`, which CI prints.
 |---|---|
 | cells/ | Leaf cells as xschem schematics |
 | spice/ | The top level (hrmixer.spice) and the LO generator (lo_gen.spice) |
-| benches/ | ngspice decks, one per bench, and the fixture they share |
+| layout/ | One Magic script a drawn cell, the picture script and the finger merge of the extraction |
+| benches/ | ngspice decks, one per bench, and the fixture and replicas they share |
 | measure/ | Spectra and figures from the saved nodes (numpy, scipy) |
-| tests/ | pytest cases, with the project's own inputs in tests/cases/ |
-| signoff/ | The sign-off configuration, the locked limits and the pending list |
-| doc/ | Design review and design notes |
+| tests/ | pytest cases, with the project's own inputs in tests/cases/ and the planted faults in tests/faults/ |
+| signoff/ | The sign-off configurations (the mixer and its two drawn cells), the locked limits and the pending list |
+| doc/ | Design review, design notes and the pictures |
