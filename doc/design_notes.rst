@@ -352,23 +352,23 @@ and the clock receiver.
 Run times
 ---------
 
-CPU seconds of one ngspice run of each bench, measured by timing ngspice alone on the run
-folders that ``signoff sim`` wrote on this machine.
+CPU seconds of one ngspice run of each bench at tt, timed by running ngspice alone on the run
+folders of a CI run, seven at a time on this 8-core machine, with gm_array and quad_array
+extracted.
 
-======  ======  =========  ======================
-Bench   tt      slow_cold  Plan
-======  ======  =========  ======================
-hr_a    34      37         45
-hr_b    60      62         45
-cg_a    82      67         120
-cg_b    150     161        120
-lo_a    14      15         30
-lo_b    13      13         30
-======  ======  =========  ======================
+==========  ======  ====================================================
+Bench       tt      Plan
+==========  ======  ====================================================
+hr_a        58      45
+hr_b        94      45
+cg_a        176     120
+cg_b        346     120
+lo_a        54      60
+lo_b        89      60
+margin_a    11      10
+==========  ======  ====================================================
 
-hr_b and cg_b are over the plan. Their steps are set by the edges of the clock receiver and
-flip-flops at a quarter of the bias, not by the sampling (64 samples a period in cg_b ran no
-faster), and device evaluation of the 246 transconductor units is over 90% of the time.
-``.ci/run`` from a fresh clone, with the whole ``signoff run``, took 547 s of wall time and
-64 CPU minutes on 8 cores. That is within the CI aim of 30 minutes here, and a 2-core machine
-would need about 35 minutes.
+The harmonic, gain and LO benches are over the plan. Their steps are set by the edges of the
+clock receiver and flip-flops rather than by the sampling, as the first cut's runs showed. ``.ci/run`` from a fresh clone took 1126 s of wall time and 119 CPU minutes on
+8 cores (pytest, both drawn cells' sign-off, and the whole mixer's with 40 mismatch runs and the
+LO fault at five corners). That is within the 150 CPU minutes a 2-core machine allows in CI.
