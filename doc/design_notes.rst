@@ -184,7 +184,7 @@ samples at tt the sinks give 1.3 to 1.4% (sigma) of each cell's weight at 100 mV
 worst sample read 36.7 dBc (hr_a, schematic, 20 samples), so the cells are not the main term.
 Rerunning that sample with the mismatch of one block switched off (mm_ok=0) gave 41.8 dBc
 without the LO generator's, 45.9 dBc without the quads' and 40.7 dBc without the
-transconductor's. The quads lead: a threshold difference between the two switches of a pair
+transconductor's. The quads come first: a threshold difference between the two switches of a pair
 changes the fold-node voltage at each commutation, and the fold capacitance dumps that step
 into the load at every edge, an impulse train rich in odd harmonics.
 

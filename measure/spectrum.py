@@ -146,10 +146,15 @@ def run(prog, description, default_name, columns, measure, argv=None):
     parser.add_argument("--file", help=f"wrdata table, by default {default_name} in $SIGNOFF_DIR")
     args = parser.parse_args(argv)
 
+    return emit(prog, lambda: measure(read_table(input_path(args.file, default_name), columns),
+                                      args.fif, args.periods))
+
+
+def emit(prog, compute):
+    """Print the figures that compute() returns as `name = value`, or its error and exit 1."""
     # Every figure is computed before the first is printed, so a failing check prints none.
     try:
-        path = input_path(args.file, default_name)
-        figures = measure(read_table(path, columns), args.fif, args.periods)
+        figures = compute()
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise MeasurementError(f"{name} is not finite")

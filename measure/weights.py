@@ -5,7 +5,7 @@ import cmath
 import math
 import sys
 
-from measure.spectrum import MeasurementError, input_path, ratio_db
+from measure.spectrum import MeasurementError, emit, input_path, ratio_db
 
 CELLS = ("ia", "ib", "ic")
 CASES = 3
@@ -93,17 +93,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="measure.weights", description=__doc__)
     parser.add_argument("--file", help="print table, by default weights.txt in $SIGNOFF_DIR")
     args = parser.parse_args(argv)
-    try:
-        figures = measure(read_print(input_path(args.file, "weights.txt")))
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasurementError(f"{name} is not finite")
-    except MeasurementError as error:
-        print(f"measure.weights: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return emit("measure.weights", lambda: measure(read_print(input_path(args.file, "weights.txt"))))
 
 
 if __name__ == "__main__":
