@@ -58,7 +58,7 @@ slow_cold, slow_hot, fast_cold, fs_hot), and the corner is given.
 | The same, range B | at least 0 mV | | 22, 16, 6, 278 mV (fs_hot) | margin_b |
 | Worst of every device kind at ff, 1.08 and 1.32 V, -40 and 105 C | at least 0 mV | | 10.8 mV (A), 1.0 mV (B), both at 1.08 V, 105 C | margin_a, margin_b |
 | Fold sinks at full scale, range A / range B | at least 0 mV | | -48 mV (slow_hot) / 171 mV | margin_a, margin_b |
-| Fold sinks through commutation, 100 mV input, range A / range B | at least 0 mV | | -72 mV (slow_hot) / 151 mV | hr_a, hr_b |
+| Fold sinks through commutation, 100 mV input, range A / range B | at least 0 mV | | -72 mV (slow_hot), -30 mV (slow_cold), -16 mV (fs_hot) / 151 mV | hr_a, hr_b |
 | Spread of the fold capacitance per unit | at most 3% | 0.5% | 0.9% (fs_hot) | core_cap |
 
 The fold sinks of range A leave saturation at slow_hot, both at full scale and in the dips at
@@ -114,8 +114,8 @@ make mismatch-dc # the transconductor cells' weights and offsets over 300 mismat
 `make check` ends with the verdict of `signoff run signoff/azohrmixer.toml`. Only its last line
 SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed, with
 its reason, in `signoff/pending`, which CI prints. `.ci/run` installs the Python packages and
-runs `make check`; from a fresh clone on an 8-core machine it took 1126 s of wall time and
-119 CPU minutes.
+runs `make check`; two runs from a fresh clone on an 8-core machine took 1126 and 1434 s of
+wall time and 119 and 141 CPU minutes.
 
 ## Layout of the repository
 
