@@ -369,7 +369,9 @@ margin_a    11      10
 ==========  ======  ====================================================
 
 The harmonic, gain and LO benches are over the plan. Their steps are set by the edges of the
-clock receiver and flip-flops rather than by the sampling, as the first cut's runs showed. Two runs of ``.ci/run`` from a fresh clone took 1126 and 1434 s of wall time and 119 and 141
+clock receiver and flip-flops rather than by the sampling, as the first cut's runs showed.
+
+Two runs of ``.ci/run`` from a fresh clone took 1126 and 1434 s of wall time and 119 and 141
 CPU minutes on 8 cores (pytest, both drawn cells' sign-off, and the whole mixer's with 40
 mismatch runs and the LO fault at five corners). That is within the 150 CPU minutes a 2-core
 machine allows in CI, with little to spare.
