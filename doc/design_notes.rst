@@ -178,15 +178,19 @@ What sets the worst mismatch sample
 -----------------------------------
 
 gm_offset measures each cell's weight and offset current with the fold nodes held at the
-replica's level, once with the tails turned off so that the sinks' part stands alone. Over 20
-samples at tt the sinks give 1.3 to 1.4% (sigma) of each cell's weight at 100 mV, the pairs
-0.3 to 0.4%, and the three weights alone would allow HR3 of at least 44.4 dBc. The whole mixer's
-worst sample read 36.7 dBc (hr_a, schematic, 20 samples), so the cells are not the main term.
-Rerunning that sample with the mismatch of one block switched off (mm_ok=0) gave 41.8 dBc
-without the LO generator's, 45.9 dBc without the quads' and 40.7 dBc without the
-transconductor's. The quads come first: a threshold difference between the two switches of a pair
-changes the fold-node voltage at each commutation, and the fold capacitance dumps that step
-into the load at every edge, an impulse train rich in odd harmonics.
+replica's level, once with the tails turned off so that the sinks' part stands alone. On the
+final sizes, with gm_array extracted, 20 samples at tt give the sinks 1.6 to 2.1% (sigma) of
+each cell's weight at 100 mV and the pairs 0.5 to 0.7%, and the three weights alone would allow
+HR3 of at least 41.4 dBc. The whole mixer's worst of 20 reads 37.7 dBc (hr_a, extracted), so the
+cells are one term among several.
+
+The others were found on the schematic with the same core sizes and the first LO generator,
+whose worst of 20 read 36.7 dBc. Rerunning that sample with the mismatch of one block switched
+off (mm_ok=0) gave 41.8 dBc without the LO generator's, 45.9 dBc without the quads' and
+40.7 dBc without the transconductor's. The quads come first: a threshold difference between
+the two switches of a pair changes the fold-node voltage at each commutation, and the fold
+capacitance dumps that step into the load at every edge, an impulse train rich in odd
+harmonics.
 
 Drawn cells and their fold wiring
 ---------------------------------
