@@ -13,6 +13,9 @@ vbn cm bbn_s sin(0 {vin/2} {fif/32} {trel+2*tif})
 
 .control
 set num_threads=1
+* a looser truncation error and reltol cost the sideband gains under 0.002 dB at tt and save
+* a quarter to a third of the run; the harmonic benches keep the stricter settings
+option trtol=14 reltol=2e-3
 * 32 IF periods from 4 IF periods on, 128 samples a period; literal times as in hr_a
 tran 2.125272034820457e-11 9.793253536452667e-08 1.088139281828074e-08 2.125272034820457e-11
 linearize v(out_p) v(out_n) v(bb_p) v(bb_n)

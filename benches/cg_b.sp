@@ -13,6 +13,9 @@ vbn cm bbn_s sin(0 {vin/2} {fif/32} {trel+2*tif})
 
 .control
 set num_threads=1
+* a looser truncation error and reltol cost the sideband gains under 0.002 dB at tt and save
+* a quarter to a third of the run; the harmonic benches keep the stricter settings
+option trtol=14 reltol=2e-3
 * 32 IF periods from 5 IF periods on, 128 samples a period; literal times as in hr_a
 tran 1.5625e-10 7.4e-07 1.0e-07 1.5625e-10
 linearize v(out_p) v(out_n) v(bb_p) v(bb_n)

@@ -300,6 +300,30 @@ rst_n must stay low for about a clock period for a clean clear; the benches hold
 around each release, because the LO lines kick the shared ibias node through the quads' dummy
 bias, which does no harm to the sequence.
 
+LO sequencer RTL
+----------------
+
+The RTL sequencer (rtl/lo_sequencer.sv) gives the transistor counter's outputs from reset, but
+in the kit's flip-flops a half-period path does not fit the range A clock: 0.24 ns of clock to
+output and 0.18 ns of setup at the slow corner against 0.34 ns. It is therefore two twisted
+rings of two flip-flops, q0 and q2 on the rising edge and q1 and q3 on the falling edge, so
+every register path has a whole period. Only reset keeps the rings in step. Both rings are
+cleared by rst_n while their clock is stopped low, and two flip-flops on the rising edge then
+enable the kit's latch-based clock gate (sg13g2_lgcp_1), so the first ring edge is always a
+rising one and the enable has a whole period too. The only timing exception is the false path
+from rst_n, which is released while the ring clock is stopped.
+
+The Icarus testbench (rtl/tb_lo_sequencer.sv) releases reset at 14 points of the period,
+stops the clock high and low, and checks every step against the transistor counter's rule, the
+pairs' complements and any unknown output. A deposit on q1 puts the rings out of step; they
+stay wrong (8 of 8 steps off after 12 periods) until reset restores the sequence.
+
+In the stock flow the clock tree builder first matched the synchroniser's clock latency to the
+rings' behind the gate, with two delay buffers that came straight off the gate enable's setup
+time (-0.148 ns at the slow corner). The synchroniser and the rings share no timed path, so the
+tree is now built with -no_insertion_delay. Icarus 13 returns 1 for $isunknown of a
+concatenation, so the testbench uses a reduction instead.
+
 Crossings
 ---------
 

@@ -100,15 +100,21 @@ the ones an eight-step sine keeps.
 ## Running it
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice, Magic, netgen,
-KLayout, make, Python 3.11 and `signoff`, the project's sign-off tool. Python packages are in
-`requirements.txt`.
+KLayout, OpenVAF, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under
+`$FLOW_HOME`, make, Python 3.11 and `signoff`, the project's sign-off tool. Python packages are
+in `requirements.txt`.
 
 ```
 python3 -m venv .venv && .venv/bin/pip install -r requirements.txt && export PATH=$PWD/.venv/bin:$PATH
-make spectrum    # range A harmonic bench at typical: prints HR3 and HR5, writes build/hr_a_spectrum.png
-make check       # the tests: pytest, then the sign-off of both drawn cells and of the whole mixer
-make crossings   # the benches once at crossings of process, supply, temperature and rsil
-make mismatch-dc # the transconductor cells' weights and offsets over 300 mismatch samples
+make spectrum       # range A harmonic bench at typical: prints HR3 and HR5, writes build/hr_a_spectrum.png
+make check          # the tests: pytest, then the sign-off of both drawn cells and of the whole mixer
+make model          # compiles the Verilog-A model with OpenVAF
+make logic          # the sequencer's Icarus testbench, then the stock OpenROAD flow in build/flow
+make crossings      # the benches once at crossings of process, supply, temperature and rsil
+make mismatch-dc    # the transconductor cells' weights and offsets over 300 mismatch samples
+make mismatch-300   # HR3 and HR5 over 300 mismatch samples at typical, both ranges, and the histogram
+make im3-transistor # range A two-tone IM3 on the transistors at the model's worst corner
+make cg-sweep       # conversion gain against baseband frequency at typical, both ranges
 ```
 
 `make check` ends with the verdict of `signoff run signoff/azohrmixer.toml`. Only its last line
@@ -127,5 +133,8 @@ wall time and 119 and 141 CPU minutes.
 | benches/ | ngspice decks, one per bench, and the fixture and replicas they share |
 | measure/ | Spectra and figures from the saved nodes (numpy, scipy) |
 | tests/ | pytest cases, with the project's own inputs in tests/cases/ and the planted faults in tests/faults/ |
+| model/ | The Verilog-A model and the Python that fits it to block runs and runs its benches |
+| rtl/ | The LO sequencer in SystemVerilog and its Icarus testbench |
+| flow/ | The sequencer's configuration, constraints and script for the stock OpenROAD flow |
 | signoff/ | The sign-off configurations (the mixer and its two drawn cells), the locked limits and the pending list |
 | doc/ | Design review, design notes and the pictures |
