@@ -124,7 +124,7 @@ CG_SWEEP_RUN ?= build/cg-sweep
 
 .PHONY: datasheet-png cg-sweep
 
-datasheet-png: doc/hr_a_spectrum.png doc/hr_b_spectrum.png doc/hr_corners.png doc/cg_sweep.png
+datasheet-png: doc/hr_a_spectrum.png doc/hr_b_spectrum.png doc/hr_corners.png doc/cg_sweep.png doc/model_curves.png
 
 doc/hr_a_spectrum.png: $(DATASHEET_RUN)/spec/hr_a/tt/hr.txt measure/plot.py
 	$(PYTHON) -m measure.plot --file $< --fif 367.6e6 --periods 4 --png $@
@@ -134,6 +134,10 @@ doc/hr_b_spectrum.png: $(DATASHEET_RUN)/spec/hr_b/tt/hr.txt measure/plot.py
 
 doc/hr_corners.png: $(DATASHEET_RUN)/spec/values.csv measure/corners.py measure/values.py
 	$(PYTHON) -m measure.corners $< --png $@
+
+doc/model_curves.png: $(DATASHEET_RUN)/spec/model_a/tt/model/two_tone.txt measure/model_curves.py
+	$(PYTHON) -m measure.model_curves --range-a $(DATASHEET_RUN)/spec/model_a/tt/model \
+		--range-b $(DATASHEET_RUN)/spec/model_b/tt/model --png $@
 
 doc/cg_sweep.png: $(CG_SWEEP_RUN)/spec/values.csv measure/gain_curve.py measure/values.py
 	$(PYTHON) -m measure.gain_curve $< --png $@

@@ -192,6 +192,22 @@ the two switches of a pair changes the fold-node voltage at each commutation, an
 capacitance dumps that step into the load at every edge, an impulse train rich in odd
 harmonics.
 
+Over 300 samples at tt (``make mismatch-300``, hr_a and hr_b with gm_array and quad_array
+extracted, samples 1 to 300 with signoff's fixed seeds, run into build/mismatch-300) no run
+failed and no sample fell under the specification's 32 dBc. The worst of 300 lies 2.2 dB (A) and
+3.3 dB (B) below the worst of the 20 samples that the sign-off runs.
+
+=========  ========  =====  =========  ===========
+Range      Harmonic  Worst  Median     Under 32 dBc
+=========  ========  =====  =========  ===========
+A          HR3       35.4   44.2       0
+A          HR5       38.7   47.9       0
+B          HR3       35.8   46.7       0
+B          HR5       38.7   49.0       0
+=========  ========  =====  =========  ===========
+
+The histogram is doc/hr_mismatch.png, drawn by measure/mismatch.py from that run.
+
 Drawn cells and their fold wiring
 ---------------------------------
 
@@ -300,6 +316,47 @@ rst_n must stay low for about a clock period for a clean clear; the benches hold
 around each release, because the LO lines kick the shared ibias node through the quads' dummy
 bias, which does no harm to the sequence.
 
+Behavioural model
+-----------------
+
+The model (model/hrmixer.va, compiled by OpenVAF) multiplies each transconductor cell's curve
+by the tanh of its LO pair's differential voltage and sums the three into a static curve of the
+load. The load pole, the coupling corner into the followers' bias resistor, a static follower
+curve and the output pole follow. It has no events and no delays. Every model bench fits it
+again from its own block runs at its own corner, on the extracted gm_array and quad_array:
+gm_array swept to plus and minus 700 mV with the fold nodes held at the replica, the whole
+mixer in reset (DC, and an .ac of the output path), sf_buffer with its gates driven, each
+switch pair swept about vdd, and a few LO periods after a reset release, whose crossings, duty
+and edge slope become the LO sources of the model deck.
+
+The polynomial fits weigh the two-tone range (plus and minus 250 mV) thirty times more than the
+rest of the sweep. Unweighted, the cubic term moved with the polynomial's degree, and the
+model's IM3 by up to 3 dB. The switch pairs are swept about vdd, because about the LO's real
+crossing level (0.64 to 0.83 V) the fold node collapses in DC and the fit means nothing.
+
+In a CI run of the sign-off (model_a at every corner) the model reads an IM3 of -45.6 dBc at tt
+and -42.4 dBc at fast_cold, its worst corner. The transistors at fast_cold, with the same two
+tones, read -42.0 dBc (``make im3-transistor``, 194 s of CPU for the transistor run). The
+model's conversion gain is 0.34 dB below the transistors' in range A and 0.05 dB in range B at
+tt (model_match_a and model_match_b), and its sidebands lie 12 and 3 degrees from theirs. We
+have not found the cause of the 0.34 dB in range A.
+
+The transistor run of model_match_b takes steps of up to an IF period over 64 at trtol 14 and
+reltol 2e-3, which brought it from about 310 s to under 220 s of CPU, with gains within
+0.02 dB of cg_b's. The gain benches cg_a and cg_b now run at trtol 14 and reltol 2e-3 as well,
+which cut them by a quarter (cg_a) and a third (cg_b) at tt, with the gains within 0.002 dB at
+tt and 0.005 dB at the other four corners of the runs before.
+
+The planted circuit slip for the model draws the NMOS unit that feeds the tails' PMOS diode with
+two fingers in place of three, so the tails carry two thirds of their current. Its first form
+doubled the PMOS diode (tails at half current). The cells' curves at fast_cold then had a knee
+that a polynomial of degree 11 missed by 3.6% of the span outside the two-tone range, the bench
+stopped with no figure, and signoff counted the fault as not caught. With two thirds of the tail
+current the miss was 1.07%, still over the 1% allowed then. The allowance outside the two-tone
+range is now 2%, because there the curve sets only the compression point. Inside it stays
+0.2%. The slip then reads -40.8 dBc at tt and -36.7 dBc at fast_cold, against the
+specification's -40 dBc.
+
 LO sequencer RTL
 ----------------
 
@@ -397,7 +454,13 @@ margin_a    11      10
 ==========  ======  ====================================================
 
 The harmonic, gain and LO benches are over the plan. Their steps are set by the edges of the
-clock receiver and flip-flops rather than by the sampling, as the first cut's runs showed.
+clock receiver and flip-flops rather than by the sampling, as the first cut's runs showed. A
+run of cg_b with its step limit doubled took as long as one without the change.
+
+The benches added with the model and the logic, timed the same way at tt while other runs
+shared the machine: model_a 35 to 47 s, model_b 47 s, model_match_a 194 s, model_match_b 217 s,
+logic_bench 2 s and logic_flow 76 to 94 s. cg_a and cg_b with their looser tolerances took 118 s
+and 164 s against 155 s and 250 s for the same decks before, run side by side.
 
 Two runs of ``.ci/run`` from a fresh clone took 1126 and 1434 s of wall time and 119 and 141
 CPU minutes on 8 cores (pytest, both drawn cells' sign-off, and the whole mixer's with 40

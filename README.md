@@ -49,7 +49,7 @@ slow_cold, slow_hot, fast_cold, fs_hot), and the corner is given.
 | HR3 / HR5, worst of 20 mismatch samples, range A | at least 32 dBc | | 37.7 / 41.9 dBc | hr_a at tt, 20 fixed seeds |
 | HR3 / HR5, worst of 20 mismatch samples, range B | at least 32 dBc | | 39.1 / 42.2 dBc | hr_b at tt, 20 fixed seeds |
 | Conversion gain per sideband, range A, tone at IF/32 | at least -9 dB | -6.7 dB | -7.5 dB (fast_cold) | cg_a |
-| Conversion gain per sideband, range B | at least -9 dB | -5.7 dB | -6.8 dB (fast_cold) | cg_b |
+| Conversion gain per sideband, range B | at least -9 dB | -6.1 dB | -6.8 dB (fast_cold) | cg_b |
 | Supply current, range A, whole mixer | at most 6 mA | 4.87 mA | | hr_a at tt |
 | Supply current, range B, whole mixer | at most 1.2 mA | 1.16 mA | | hr_b at tt |
 | LO states off the Johnson sequence, any reset release, clock stopped high and low | 0 | 0 | 0 | lo_a, lo_b |
@@ -59,14 +59,28 @@ slow_cold, slow_hot, fast_cold, fs_hot), and the corner is given.
 | Worst of every device kind at ff, 1.08 and 1.32 V, -40 and 105 C | at least 0 mV | | 10.8 mV (A), 1.0 mV (B), both at 1.08 V, 105 C | margin_a, margin_b |
 | Fold sinks at full scale, range A / range B | at least 0 mV | | -48 mV (slow_hot) / 171 mV | margin_a, margin_b |
 | Fold sinks through commutation, 100 mV input, range A / range B | at least 0 mV | | -72 mV (slow_hot), -30 mV (slow_cold), -16 mV (fs_hot) / 151 mV | hr_a, hr_b |
-| Spread of the fold capacitance per unit | at most 3% | 0.5% | 0.9% (fs_hot) | core_cap |
+| Spread of the fold capacitance per unit | at most 3% | 0.8% | 0.9% (fs_hot) | core_cap |
+| IM3, range A, two baseband tones of 100 mV peak each, model | at most -40 dBc | -45.6 dBc | -42.4 dBc (fast_cold) | model_a |
+| Model against transistors, conversion gain per sideband | at most 1 dB | 0.34 dB (A), 0.05 dB (B) | | model_match_a, model_match_b at tt |
+| Output 1 dB compression, output sideband peak differential, model (stretch) | printed | 167 mV (A), 141 mV (B) | | model_a, model_b at tt |
+| LO sequencer RTL: testbench failures, unknown outputs after reset | 0 | 0, 0 | | logic_bench |
+| LO sequencer in the stock flow at 0.680 ns, 5% derate: setup / hold slack, slow library | at least 0 ns | | 0.111 / 0.265 ns | logic_flow |
+| The same, fast library | at least 0 ns | | 0.452 / 0.108 ns | logic_flow |
+| Detailed routing violations | 0 | 0 | | logic_flow |
 
 The fold sinks of range A leave saturation at slow_hot, both at full scale and in the dips at
 each commutation with the benches' 100 mV. Three attempts to make room for them cost HR3 or the
 input devices' room at fs_hot (design notes, "Fold sinks at slow_hot"), so both rows stand
 open in `signoff/pending` with these figures. The stretch row of HR3 at least 50 dBc over
-mismatch is missed (37.7 dBc in range A, 39.1 dBc in range B). The IM3 row, the model's
-agreement with the transistors and the logic rows are not built yet.
+mismatch is missed (37.7 dBc in range A, 39.1 dBc in range B).
+
+The IM3, compression and model rows come from the Verilog-A model (model/hrmixer.va), which each
+model bench fits again to block runs at its own corner on the extracted core. At fast_cold the
+transistors read an IM3 of -42.0 dBc against the model's -42.4 dBc (`make im3-transistor`, run
+once). Over 300 mismatch samples at tt (`make mismatch-300`) the worst HR3 and HR5 are 35.4 and
+38.7 dBc in range A and 35.8 and 38.7 dBc in range B, and no sample is under 32 dBc. The
+datasheet, doc/datasheet.rst, gives every figure with its run, the supply current and headroom
+over the corners, and the curves.
 
 Both drawn cells are clean in DRC and LVS (`signoff run signoff/gm_array.toml` and
 `signoff/quad_array.toml`). gm_array is 162 x 224 um, and its cells' DC transconductance ratios
@@ -112,9 +126,10 @@ make model          # compiles the Verilog-A model with OpenVAF
 make logic          # the sequencer's Icarus testbench, then the stock OpenROAD flow in build/flow
 make crossings      # the benches once at crossings of process, supply, temperature and rsil
 make mismatch-dc    # the transconductor cells' weights and offsets over 300 mismatch samples
-make mismatch-300   # HR3 and HR5 over 300 mismatch samples at typical, both ranges, and the histogram
+make mismatch-300   # HR3 and HR5 over 300 mismatch samples at tt, the worst, median and count under 32 dBc, doc/hr_mismatch.png
 make im3-transistor # range A two-tone IM3 on the transistors at the model's worst corner
-make cg-sweep       # conversion gain against baseband frequency at typical, both ranges
+make cg-sweep       # conversion gain at tt with the tone at 1, 2, 4 and 8 x IF/32, writes doc/cg_sweep.png
+make datasheet-png  # the datasheet's curves from a run (DATASHEET_RUN, by default the sign-off run of make check)
 ```
 
 `make check` ends with the verdict of `signoff run signoff/azohrmixer.toml`. Only its last line
@@ -137,4 +152,4 @@ wall time and 119 and 141 CPU minutes.
 | rtl/ | The LO sequencer in SystemVerilog and its Icarus testbench |
 | flow/ | The sequencer's configuration, constraints and script for the stock OpenROAD flow |
 | signoff/ | The sign-off configurations (the mixer and its two drawn cells), the locked limits and the pending list |
-| doc/ | Design review, design notes and the pictures |
+| doc/ | Datasheet, design review, design notes and the pictures |
