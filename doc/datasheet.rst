@@ -111,7 +111,7 @@ fs_hot       fs           1.08 V, 105 C                                     typi
      - ``make mismatch-300``, hr_a and hr_b at tt over 300 mismatch samples with fixed seeds
      - build/mismatch-300
    * - sign-off
-     - ``.ci/run`` from a fresh clone of commit 7827598, whose ``make check`` ends with
+     - ``.ci/run`` from a fresh clone of commit b5fcd41, whose ``make check`` ends with
        ``signoff run signoff/azohrmixer.toml``, every bench at its rows' corners
      - build/signoff/azohrmixer of that clone
    * - IM3 check

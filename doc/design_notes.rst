@@ -465,4 +465,6 @@ and 164 s against 155 s and 250 s for the same decks before, run side by side.
 Two runs of ``.ci/run`` from a fresh clone took 1126 and 1434 s of wall time and 119 and 141
 CPU minutes on 8 cores (pytest, both drawn cells' sign-off, and the whole mixer's with 40
 mismatch runs and the LO fault at five corners). That is within the 150 CPU minutes a 2-core
-machine allows in CI, with little to spare.
+machine allows in CI, with little to spare. With the model, the logic and their two faults
+added, and the gain benches' looser tolerances, a run from a fresh clone took 1344 s of wall
+time and 130 CPU minutes.

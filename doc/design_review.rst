@@ -7,8 +7,8 @@ could show (cases 1 to 10). The first transistor-level cut was then read the sam
 netlists, its waveforms and stress runs made outside CI (cases 11 to 20), and the revised plan
 once more (cases 21 to 26). Each entry below gives the failing case, its severity, the fix (or
 the reason for none) and the test or run that covers it. "Run" means the bench or test exists
-and runs in CI today; "to come" means the part it needs is not built yet and stands in
-``signoff/pending``. The drawn gm_array and quad_array are simulated extracted in every bench.
+and runs in CI today; "make" names a make target that is run once and recorded in the design
+notes. The drawn gm_array and quad_array are simulated extracted in every bench.
 
 .. list-table::
    :header-rows: 1
@@ -34,7 +34,7 @@ and runs in CI today; "to come" means the part it needs is not built yet and sta
      - Four identical flip-flop and driver chains. Dummy switches pad every LO line to 48
        fingers (24 units a pair).
      - Run: lo_a and lo_b print each pair's spacing error at every corner (worst 0.29 ps
-       against 1.5 ps). To come: hr_a at fs_hot on the extracted core.
+       against 1.5 ps), and hr_a at fs_hot on the extracted core (41.8 dBc).
    * - 3
      - The phase budget said 0.3 degree gives 53.6 dBc, where it gives 51.6 dBc, and the
        current note allowed more than the table.
@@ -53,7 +53,8 @@ and runs in CI today; "to come" means the part it needs is not built yet and sta
      - serious
      - Two twisted rings with full-period paths, kept in step by the reset release. The flow
        script prints its own period and derate.
-     - To come: logic_bench and logic_flow.
+     - Run: logic_bench, and logic_flow at 0.680 ns with a 5% derate (setup slack 0.111 ns at
+       the slow library).
    * - 6
      - During reset all quads steer one way, so a DC input puts a step on the output coupling
        that reads HR3 of 38 dBc in range B on a perfect core.
@@ -74,8 +75,8 @@ and runs in CI today; "to come" means the part it needs is not built yet and sta
        offset currents, which read as weight errors with a DC input.
      - moderate
      - Budget at 3 sigma with offsets. Tails and sinks sized for offset.
-     - Run: hr3_mismatch and hr5_mismatch rows with 20 samples in both ranges. To come: the
-       300-sample make target.
+     - Run: hr3_mismatch and hr5_mismatch rows with 20 samples in both ranges. Make:
+       mismatch-300 (worst of 300 samples 35.4 dBc in range A, 35.8 dBc in range B).
    * - 9
      - With fixed degeneration, the quarter bias of range B leaves Gm near 0.7 of range A, and
        a 100 mV peak input takes about 90% of each side's current.
@@ -83,7 +84,8 @@ and runs in CI today; "to come" means the part it needs is not built yet and sta
      - Degeneration grows four times in range B through PMOS switches at the strings'
        midpoints, a virtual ground. The load grows 3.4 times (not four) to keep the gain of
        range A.
-     - Run: cg_a and cg_b at every corner. To come: the model's op1db_b.
+     - Run: cg_a and cg_b at every corner, and the model's op1db_b (141 mV against 167 mV in
+       range A).
    * - 10
      - The plan's run times add up to more than 180 CPU minutes.
      - moderate
@@ -167,14 +169,16 @@ and runs in CI today; "to come" means the part it needs is not built yet and sta
      - gm_offset splits each cell's offset into sink and pair parts. The worst sample of the whole
        mixer is set by the quads and the LO generator as much as by the sinks.
      - Run: hr3_mismatch and hr5_mismatch rows with 20 samples; gm_offset (make mismatch-dc for
-       300 samples). To come: the 300-sample harmonic run.
+       300 samples). Make: mismatch-300, no sample of 300 under 32 dBc.
    * - 23
      - The sequencer RTL's reset release is a half-period path and a missed first edge leaves the
        rings out of step.
      - serious
      - Rings held in reset with the clock stopped low, started through the kit's latch-based clock
        gate enabled by a rising-edge synchroniser.
-     - To come: logic_bench and logic_flow.
+     - Run: logic_bench releases reset at 14 points of the period and from an out-of-step state;
+       logic_flow slack at the slow and fast libraries. Fault: logic_ring_twist, caught by
+       logic_bench.
    * - 24
      - In common centroid every fold net spans the array, so its wire capacitance does not scale
        with the units, and quad B's fold time constant came out shorter.
@@ -186,7 +190,8 @@ and runs in CI today; "to come" means the part it needs is not built yet and sta
      - A model with a linear output path is blind to output compression.
      - moderate
      - The model applies a static curve of the output path.
-     - To come: im3_model_a and the transistor IM3 make target.
+     - Run: im3_model_a at every corner (worst -42.4 dBc at fast_cold). Make: im3-transistor,
+       -42.0 dBc on the transistors at fast_cold.
    * - 26
      - The lo benches loaded the quads with ideal current sources and resistors.
      - moderate

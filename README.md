@@ -43,9 +43,9 @@ slow_cold, slow_hot, fast_cold, fs_hot), and the corner is given.
 | Figure | Limit | Typical | Worst | Bench |
 |---|---|---|---|---|
 | HR3, range A, 367.6 MHz, 100 mV DC input | at least 40 dBc | 46.4 dBc | 41.8 dBc (fs_hot) | hr_a |
-| HR5, range A | at least 40 dBc | | 46.9 dBc (fs_hot) | hr_a |
-| HR3, range B, 50 MHz | at least 40 dBc | 50.9 dBc | 47.4 dBc (fs_hot) | hr_b |
-| HR5, range B | at least 40 dBc | | 47.2 dBc (slow_hot) | hr_b |
+| HR5, range A | at least 40 dBc | 50.0 dBc | 46.9 dBc (fs_hot) | hr_a |
+| HR3, range B, 50 MHz | at least 40 dBc | 51.9 dBc | 47.4 dBc (fs_hot) | hr_b |
+| HR5, range B | at least 40 dBc | 50.9 dBc | 47.2 dBc (slow_hot) | hr_b |
 | HR3 / HR5, worst of 20 mismatch samples, range A | at least 32 dBc | | 37.7 / 41.9 dBc | hr_a at tt, 20 fixed seeds |
 | HR3 / HR5, worst of 20 mismatch samples, range B | at least 32 dBc | | 39.1 / 42.2 dBc | hr_b at tt, 20 fixed seeds |
 | Conversion gain per sideband, range A, tone at IF/32 | at least -9 dB | -6.7 dB | -7.5 dB (fast_cold) | cg_a |
@@ -135,8 +135,9 @@ make datasheet-png  # the datasheet's curves from a run (DATASHEET_RUN, by defau
 `make check` ends with the verdict of `signoff run signoff/azohrmixer.toml`. Only its last line
 SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed, with
 its reason, in `signoff/pending`, which CI prints. `.ci/run` installs the Python packages and
-runs `make check`; two runs from a fresh clone on an 8-core machine took 1126 and 1434 s of
-wall time and 119 and 141 CPU minutes.
+runs `make check`. With the model and the logic added, a run from a fresh clone on an 8-core
+machine took 1344 s of wall time and 130 CPU minutes (1126 and 1434 s, 119 and 141 CPU minutes
+for two runs before them).
 
 ## Layout of the repository
 
