@@ -466,5 +466,9 @@ Two runs of ``.ci/run`` from a fresh clone took 1126 and 1434 s of wall time and
 CPU minutes on 8 cores (pytest, both drawn cells' sign-off, and the whole mixer's with 40
 mismatch runs and the LO fault at five corners). That is within the 150 CPU minutes a 2-core
 machine allows in CI, with little to spare. With the model, the logic and their two faults
-added, and the gain benches' looser tolerances, a run from a fresh clone took 1344 s of wall
-time and 130 CPU minutes.
+added, and the gain benches' looser tolerances, two runs from a fresh clone of the same design
+took 1344 and 1771 s of wall time and 130 and 157 CPU minutes, so the budget is now missed on
+a slow machine. In the second run hr_b took 3353 s over its 25 runs (5 corners and 20 mismatch
+samples), hr_a 1962 s, cg_a and cg_b 2510 s, lo_a and lo_b 1057 s, the four model benches
+947 s and the flow 151 s. The harmonic benches are the place to cut next, for example hr_b at
+the gain benches' tolerances once its HR figures are shown to hold within 0.1 dB.

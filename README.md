@@ -135,9 +135,9 @@ make datasheet-png  # the datasheet's curves from a run (DATASHEET_RUN, by defau
 `make check` ends with the verdict of `signoff run signoff/azohrmixer.toml`. Only its last line
 SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed, with
 its reason, in `signoff/pending`, which CI prints. `.ci/run` installs the Python packages and
-runs `make check`. With the model and the logic added, a run from a fresh clone on an 8-core
-machine took 1344 s of wall time and 130 CPU minutes (1126 and 1434 s, 119 and 141 CPU minutes
-for two runs before them).
+runs `make check`. With the model and the logic added, two runs from a fresh clone on an 8-core
+machine took 1344 and 1771 s of wall time and 130 and 157 CPU minutes, the second over the
+150 CPU minutes that CI allows on a 2-core machine (design notes, "Run times").
 
 ## Layout of the repository
 
