@@ -1,13 +1,12 @@
 """Model benches: block runs at the bench's corner, the fitted model, and its figures."""
 
 import argparse
-import math
 import sys
 
 import numpy as np
 
 from measure import cg
-from measure.spectrum import MeasurementError
+from measure.spectrum import MeasurementError, emit
 from model import decks, fit, tones
 from model.spice import Bench, run
 
@@ -227,24 +226,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     span = decks.RANGES[args.range]
-    try:
-        bench = Bench()
-        if args.bench == "model":
-            figures = model_bench(bench, span)
-        elif args.bench == "match":
-            figures = match_bench(bench, span)
-        else:
-            figures = transistor_im3_bench(bench, span)
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasurementError(f"{name} is not finite")
-    except MeasurementError as error:
-        print(f"model.run: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    benches = {"model": model_bench, "match": match_bench, "two-tone": transistor_im3_bench}
+    return emit("model.run", lambda: benches[args.bench](Bench(), span))
 
 
 if __name__ == "__main__":
