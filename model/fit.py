@@ -4,6 +4,7 @@ import math
 
 import numpy as np
 
+from measure.lo import crossings
 from measure.spectrum import MeasurementError
 
 # Curve degrees, and the worst fit error allowed as a share of the curve's span: inside the input
@@ -230,15 +231,6 @@ def output_response(freq, zload, zout, fif, load_slope, follower_slope):
 
 
 # LO edges
-
-def crossings(time, wave, level=0.0):
-    """Times where wave crosses level, linearly interpolated, and +1 or -1 for the direction."""
-    above = wave > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    before, after = wave[index] - level, wave[index + 1] - level
-    times = time[index] + (time[index + 1] - time[index]) * before / (before - after)
-    return times, np.where(above[index + 1], 1, -1)
-
 
 def _phase(times, reference, period):
     """Mean of times folded to within half a period of reference."""
