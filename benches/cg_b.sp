@@ -3,6 +3,7 @@ cg_b: range B conversion gain per sideband, 100 mV peak differential tone at IF/
 .param rsel = 1
 .param vin = 0.1
 .include $ROOT/benches/mixer_fixture.spice
+.param duty = 0.5
 .include $ROOT/benches/clock.spice
 
 * tone starts from zero two IF periods after reset release

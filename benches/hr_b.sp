@@ -3,6 +3,7 @@ hr_b: range B harmonic rejection, 100 mV differential DC baseband, IF 50 MHz
 .param rsel = 1
 .param vin = 0.1
 .include $ROOT/benches/mixer_fixture.spice
+.param duty = 0.5
 .include $ROOT/benches/clock.spice
 .include $ROOT/benches/headroom.spice
 

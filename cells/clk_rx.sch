@@ -154,10 +154,10 @@ C {sg13g2_pr/rsil.sym} 300 3710 0 0 {name=RSN w=0.5e-6 l=50e-6 model=rsil body=v
 C {lab_pin.sym} 300 3680 0 0 {name=l91 lab=ckn}
 C {lab_pin.sym} 300 3740 0 0 {name=l92 lab=sn}
 T {twin of RSP} 460 3700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 3870 0 0 {name=CS model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 3870 0 0 {name=CS model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 3840 0 0 {name=l93 lab=sp}
 C {lab_pin.sym} 300 3900 0 0 {name=l94 lab=sn}
-T {differential sense capacitor, 38 fF, between the halves so that common ripple stays off the pair} 460 3860 0 0 0.2 0.2 {}
+T {differential sense capacitor, 14 fF, between the halves so that common ripple stays off the pair} 460 3860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 4030 0 0 {name=MS1 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 4030 0 1 {name=l95 lab=sp}
 C {lab_pin.sym} 320 4000 0 0 {name=l96 lab=vc}
