@@ -9,10 +9,11 @@ C {ipin.sym} 0 0 0 0 {name=p1 lab=clk_p}
 C {ipin.sym} 0 40 0 0 {name=p2 lab=clk_n}
 C {ipin.sym} 0 80 0 0 {name=p3 lab=vbn}
 C {ipin.sym} 0 120 0 0 {name=p4 lab=rst_n}
-C {opin.sym} 0 160 0 0 {name=p5 lab=ckp}
-C {opin.sym} 0 200 0 0 {name=p6 lab=ckn}
-C {iopin.sym} 0 240 0 0 {name=p7 lab=vdd}
-C {iopin.sym} 0 280 0 0 {name=p8 lab=vss}
+C {ipin.sym} 0 160 0 0 {name=p5 lab=range_sel}
+C {opin.sym} 0 200 0 0 {name=p6 lab=ckp}
+C {opin.sym} 0 240 0 0 {name=p7 lab=ckn}
+C {iopin.sym} 0 280 0 0 {name=p8 lab=vdd}
+C {iopin.sym} 0 320 0 0 {name=p9 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 0 0 1 {name=l1 lab=clk_p}
 C {lab_pin.sym} 320 -30 0 0 {name=l2 lab=o1}
@@ -158,79 +159,89 @@ C {sg13g2_pr/cap_cmim.sym} 300 3870 0 0 {name=CS model=cap_cmim w=3e-6 l=3e-6 m=
 C {lab_pin.sym} 300 3840 0 0 {name=l93 lab=sp}
 C {lab_pin.sym} 300 3900 0 0 {name=l94 lab=sn}
 T {differential sense capacitor, 14 fF, between the halves so that common ripple stays off the pair} 460 3860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 4030 0 0 {name=MS1 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 4030 0 1 {name=l95 lab=sp}
-C {lab_pin.sym} 320 4000 0 0 {name=l96 lab=vc}
-C {lab_pin.sym} 320 4060 0 0 {name=l97 lab=ts}
-C {lab_pin.sym} 320 4030 0 0 {name=l98 lab=vss}
-T {sense pair, 10 um2 a device for about 1 mV of offset sigma against the 4.8 mV allocation} 460 4020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 4190 0 0 {name=MS2 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 4190 0 1 {name=l99 lab=sn}
-C {lab_pin.sym} 320 4160 0 0 {name=l100 lab=dm}
-C {lab_pin.sym} 320 4220 0 0 {name=l101 lab=ts}
-C {lab_pin.sym} 320 4190 0 0 {name=l102 lab=vss}
-T {twin of MS1} 460 4180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 4350 0 0 {name=MS3 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 4350 0 1 {name=l103 lab=dm}
-C {lab_pin.sym} 320 4320 0 0 {name=l104 lab=vdd}
-C {lab_pin.sym} 320 4380 0 0 {name=l105 lab=dm}
-C {lab_pin.sym} 320 4350 0 0 {name=l106 lab=vdd}
-T {mirror diode; wide, so dm sits one low Vsg under vdd, where MC2 is well on at the crossing} 460 4340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 4510 0 0 {name=MS4 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 4510 0 1 {name=l107 lab=dm}
-C {lab_pin.sym} 320 4480 0 0 {name=l108 lab=vdd}
-C {lab_pin.sym} 320 4540 0 0 {name=l109 lab=vc}
-C {lab_pin.sym} 320 4510 0 0 {name=l110 lab=vdd}
-T {mirror output; vc is the integrator node} 460 4500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 4670 0 0 {name=MS5 l=3u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 4670 0 1 {name=l111 lab=vbn}
-C {lab_pin.sym} 320 4640 0 0 {name=l112 lab=ts}
-C {lab_pin.sym} 320 4700 0 0 {name=l113 lab=vss}
-C {lab_pin.sym} 320 4670 0 0 {name=l114 lab=vss}
-T {sense tail, 1/26 of the vbn reference: 1.9 uA in range A, 0.5 uA in B, so the loop gain follows the clock} 460 4660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 4830 0 0 {name=CI model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 300 4800 0 0 {name=l115 lab=vc}
-C {lab_pin.sym} 300 4860 0 0 {name=l116 lab=vss}
-T {integrator, 96 fF: about 10 clock cycles of loop time constant in range A} 460 4820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 4990 0 0 {name=MK1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 4990 0 1 {name=l117 lab=vc}
-C {lab_pin.sym} 320 4960 0 0 {name=l118 lab=vc}
-C {lab_pin.sym} 320 5020 0 0 {name=l119 lab=dm}
+C {sg13g2_pr/cap_cmim.sym} 300 4030 0 0 {name=CSB model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 4000 0 0 {name=l95 lab=sp}
+C {lab_pin.sym} 300 4060 0 0 {name=l96 lab=sb}
+T {range B sense capacitor, 294 fF: at the 200 MHz clock the ripple would otherwise swing the sense pair past its linear range} 460 4020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 4190 0 0 {name=MSB l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 4190 0 1 {name=l97 lab=range_sel}
+C {lab_pin.sym} 320 4160 0 0 {name=l98 lab=sb}
+C {lab_pin.sym} 320 4220 0 0 {name=l99 lab=sn}
+C {lab_pin.sym} 320 4190 0 0 {name=l100 lab=vss}
+T {switches CSB in with range_sel; its 2 kohm is under a tenth of RSP} 460 4180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 4350 0 0 {name=MS1 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 4350 0 1 {name=l101 lab=sp}
+C {lab_pin.sym} 320 4320 0 0 {name=l102 lab=vc}
+C {lab_pin.sym} 320 4380 0 0 {name=l103 lab=ts}
+C {lab_pin.sym} 320 4350 0 0 {name=l104 lab=vss}
+T {sense pair, 10 um2 a device for about 1 mV of offset sigma against the 4.8 mV allocation} 460 4340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 4510 0 0 {name=MS2 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 4510 0 1 {name=l105 lab=sn}
+C {lab_pin.sym} 320 4480 0 0 {name=l106 lab=dm}
+C {lab_pin.sym} 320 4540 0 0 {name=l107 lab=ts}
+C {lab_pin.sym} 320 4510 0 0 {name=l108 lab=vss}
+T {twin of MS1} 460 4500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 4670 0 0 {name=MS3 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 4670 0 1 {name=l109 lab=dm}
+C {lab_pin.sym} 320 4640 0 0 {name=l110 lab=vdd}
+C {lab_pin.sym} 320 4700 0 0 {name=l111 lab=dm}
+C {lab_pin.sym} 320 4670 0 0 {name=l112 lab=vdd}
+T {mirror diode; wide, so dm sits one low Vsg under vdd, where MC2 is well on at the crossing} 460 4660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 4830 0 0 {name=MS4 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 4830 0 1 {name=l113 lab=dm}
+C {lab_pin.sym} 320 4800 0 0 {name=l114 lab=vdd}
+C {lab_pin.sym} 320 4860 0 0 {name=l115 lab=vc}
+C {lab_pin.sym} 320 4830 0 0 {name=l116 lab=vdd}
+T {mirror output; vc is the integrator node} 460 4820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 4990 0 0 {name=MS5 l=3u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 4990 0 1 {name=l117 lab=vbn}
+C {lab_pin.sym} 320 4960 0 0 {name=l118 lab=ts}
+C {lab_pin.sym} 320 5020 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 320 4990 0 0 {name=l120 lab=vss}
-T {clamp: holds vc within a threshold of dm with the clock stopped, about the range that 48 to 52% needs} 460 4980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 5150 0 0 {name=MK2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 5150 0 1 {name=l121 lab=dm}
-C {lab_pin.sym} 320 5120 0 0 {name=l122 lab=dm}
-C {lab_pin.sym} 320 5180 0 0 {name=l123 lab=vc}
-C {lab_pin.sym} 320 5150 0 0 {name=l124 lab=vss}
-T {clamp the other way} 460 5140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 5310 0 0 {name=MR1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 5310 0 1 {name=l125 lab=rst_n}
-C {lab_pin.sym} 320 5280 0 0 {name=l126 lab=vdd}
-C {lab_pin.sym} 320 5340 0 0 {name=l127 lab=rb}
-C {lab_pin.sym} 320 5310 0 0 {name=l128 lab=vdd}
-T {reset inverter} 460 5300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 5470 0 0 {name=MR2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 5470 0 1 {name=l129 lab=rst_n}
-C {lab_pin.sym} 320 5440 0 0 {name=l130 lab=rb}
-C {lab_pin.sym} 320 5500 0 0 {name=l131 lab=vss}
-C {lab_pin.sym} 320 5470 0 0 {name=l132 lab=vss}
-T {reset inverter pull-down} 460 5460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 5630 0 0 {name=MP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 5630 0 1 {name=l133 lab=rst_n}
-C {lab_pin.sym} 320 5600 0 0 {name=l134 lab=dm}
-C {lab_pin.sym} 320 5660 0 0 {name=l135 lab=vc}
-C {lab_pin.sym} 320 5630 0 0 {name=l136 lab=vdd}
-T {preset: vc = dm, the value a 50% clock needs, while rst_n is low} 460 5620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 5790 0 0 {name=MN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 5790 0 1 {name=l137 lab=rb}
-C {lab_pin.sym} 320 5760 0 0 {name=l138 lab=vc}
-C {lab_pin.sym} 320 5820 0 0 {name=l139 lab=dm}
-C {lab_pin.sym} 320 5790 0 0 {name=l140 lab=vss}
-T {preset, NMOS half of the gate} 460 5780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 5950 0 0 {name=MN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 5950 0 1 {name=l141 lab=rb}
-C {lab_pin.sym} 320 5920 0 0 {name=l142 lab=sp}
-C {lab_pin.sym} 320 5980 0 0 {name=l143 lab=sn}
-C {lab_pin.sym} 320 5950 0 0 {name=l144 lab=vss}
-T {equalises the sense nodes in reset, so a clock that stood does not start the loop off} 460 5940 0 0 0.2 0.2 {}
+T {sense tail, 1/26 of the vbn reference: 1.9 uA in range A, 0.5 uA in B, so the loop gain follows the clock} 460 4980 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 5150 0 0 {name=CI model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 5120 0 0 {name=l121 lab=vc}
+C {lab_pin.sym} 300 5180 0 0 {name=l122 lab=vss}
+T {integrator, 96 fF: about 10 clock cycles of loop time constant in range A} 460 5140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 5310 0 0 {name=MK1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 5310 0 1 {name=l123 lab=vc}
+C {lab_pin.sym} 320 5280 0 0 {name=l124 lab=vc}
+C {lab_pin.sym} 320 5340 0 0 {name=l125 lab=dm}
+C {lab_pin.sym} 320 5310 0 0 {name=l126 lab=vss}
+T {clamp: holds vc within a threshold of dm with the clock stopped, about the range that 48 to 52% needs} 460 5300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 5470 0 0 {name=MK2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 5470 0 1 {name=l127 lab=dm}
+C {lab_pin.sym} 320 5440 0 0 {name=l128 lab=dm}
+C {lab_pin.sym} 320 5500 0 0 {name=l129 lab=vc}
+C {lab_pin.sym} 320 5470 0 0 {name=l130 lab=vss}
+T {clamp the other way} 460 5460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 5630 0 0 {name=MR1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 5630 0 1 {name=l131 lab=rst_n}
+C {lab_pin.sym} 320 5600 0 0 {name=l132 lab=vdd}
+C {lab_pin.sym} 320 5660 0 0 {name=l133 lab=rb}
+C {lab_pin.sym} 320 5630 0 0 {name=l134 lab=vdd}
+T {reset inverter} 460 5620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 5790 0 0 {name=MR2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 5790 0 1 {name=l135 lab=rst_n}
+C {lab_pin.sym} 320 5760 0 0 {name=l136 lab=rb}
+C {lab_pin.sym} 320 5820 0 0 {name=l137 lab=vss}
+C {lab_pin.sym} 320 5790 0 0 {name=l138 lab=vss}
+T {reset inverter pull-down} 460 5780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 5950 0 0 {name=MP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 5950 0 1 {name=l139 lab=rst_n}
+C {lab_pin.sym} 320 5920 0 0 {name=l140 lab=dm}
+C {lab_pin.sym} 320 5980 0 0 {name=l141 lab=vc}
+C {lab_pin.sym} 320 5950 0 0 {name=l142 lab=vdd}
+T {preset: vc = dm, the value a 50% clock needs, while rst_n is low} 460 5940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 6110 0 0 {name=MN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 6110 0 1 {name=l143 lab=rb}
+C {lab_pin.sym} 320 6080 0 0 {name=l144 lab=vc}
+C {lab_pin.sym} 320 6140 0 0 {name=l145 lab=dm}
+C {lab_pin.sym} 320 6110 0 0 {name=l146 lab=vss}
+T {preset, NMOS half of the gate} 460 6100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 6270 0 0 {name=MN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 6270 0 1 {name=l147 lab=rb}
+C {lab_pin.sym} 320 6240 0 0 {name=l148 lab=sp}
+C {lab_pin.sym} 320 6300 0 0 {name=l149 lab=sn}
+C {lab_pin.sym} 320 6270 0 0 {name=l150 lab=vss}
+T {equalises the sense nodes in reset, so a clock that stood does not start the loop off} 460 6260 0 0 0.2 0.2 {}

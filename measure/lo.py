@@ -299,6 +299,31 @@ def spacing_errors(table, begin, end, fif):
     return errors
 
 
+def restart_errors(table, begin, end, fif):
+    """Worst mean error of pairs 45, 90 and 135 against lo0 over [begin, end), in degrees of the IF.
+
+    Unlike spacing_errors this takes a window with a single lo0 crossing, as the clock may stop
+    again half an IF period after a restart."""
+    period = 1 / fif
+    reference, directions = pair_crossings(table, 0)
+    inside = (reference >= begin) & (reference + 7 * period / 16 < end)
+    reference, directions = reference[inside], directions[inside]
+    if not len(reference):
+        raise MeasurementError(f"pair lo0 does not cross between {begin * 1e9:.3f} and {end * 1e9:.3f} ns")
+    worst = 0.0
+    for k in range(1, len(PAIRS)):
+        times, senses = pair_crossings(table, k)
+        offsets = []
+        for at, sense in zip(reference, directions):
+            ideal = at + k * period / 8
+            near = times[(senses == sense) & (np.abs(times - ideal) < period / 16)]
+            if len(near) != 1:
+                raise MeasurementError(f"pair {PAIRS[k]} has {len(near)} crossings near {ideal * 1e9:.4f} ns")
+            offsets.append(near[0] - ideal)
+        worst = max(worst, abs(float(np.mean(offsets))) * 360 * fif)
+    return worst
+
+
 def mean_current(table, start, end):
     """Mean idd over [start, end)."""
     time, current = table["time"], table["idd"]
@@ -312,7 +337,7 @@ def mean_current(table, start, end):
 
 # Whole run
 
-def measure(forced, sweep, fif):
+def measure(forced, sweep, fif, restarts=False):
     """Every figure that can be taken, and the reason for any that cannot.
 
     The forced run holds rst_n high from its forced state and gives the latency, the start and the
@@ -363,6 +388,20 @@ def measure(forced, sweep, fif):
             figures[f"spacing_err_{pair[2:]}_ps"] = spacing[pair] * 1e12
         figures["spacing_err_max_ps"] = max(abs(value) for value in spacing.values()) * 1e12
 
+    # spacing after each restart of the clock: its first IF period, and the last two of the run,
+    # which the duty corrector has had 40 periods to settle
+    if restarts:
+        if not len(stops):
+            raise MeasurementError("the sweep has no clock stop to restart from")
+        ends = list(edges[stops[1:] - 1]) + [sweep["time"][-1]]
+        first = [restart_errors(sweep, edges[stop], min(edges[stop] + period, until), fif)
+                 for stop, until in zip(stops, ends)]
+        figures["restart_first_err_deg"] = max(first)
+        final = sweep["time"][-1]
+        if final - edges[stops[-1]] < 40 * period / 4:
+            raise MeasurementError("the run ends less than 40 clock periods after its last restart")
+        figures["restart_settled_err_deg"] = restart_errors(sweep, final - 2 * period, final, fif)
+
     clock = period / 4
     whole = int((end - steady) / clock)
     if whole < 2:
@@ -383,6 +422,8 @@ def main(argv=None):
     parser.add_argument("--dir", help="run folder holding the tables, by default $SIGNOFF_DIR")
     parser.add_argument("--forced", default="lo_forced.txt", help="table of the run from the forced state")
     parser.add_argument("--sweep", default="lo_sweep.txt", help="table of the releases and clock stops")
+    parser.add_argument("--restarts", action="store_true",
+                        help="also read the spacing after each clock restart, which needs 40 periods after the last")
     args = parser.parse_args(argv)
 
     try:
@@ -391,7 +432,7 @@ def main(argv=None):
             raise MeasurementError("no input: give --dir or set SIGNOFF_DIR")
         forced = read_table(Path(folder) / args.forced)
         sweep = read_table(Path(folder) / args.sweep)
-        figures, problem = measure(forced, sweep, args.fif)
+        figures, problem = measure(forced, sweep, args.fif, args.restarts)
     except MeasurementError as error:
         print(f"measure.lo: {error}", file=sys.stderr)
         return 1

@@ -511,3 +511,38 @@ def test_columns_are_those_the_benches_write():
     for line in deck.splitlines():
         if line.startswith("wrdata"):
             assert line.split()[2:] == list(COLUMNS[1:])
+
+
+# Spacing after the clock restarts
+
+class LongSweep(Sweep):
+    """The sweep with an IF period between the stops and 44 clock periods after the last."""
+
+    def __init__(self, shift=(0, 0, 0, 0), after=88):
+        super().__init__()
+        self.low_stop = self.high_stop + 9
+        self.edges, self.kinds = clock(self.low_stop + after, stops=(self.high_stop, self.low_stop))
+        self.events = sweep_events(self.edges, self.kinds, self.releases, self.assertions, self.latency)
+        self.shift = shift
+
+    def table(self):
+        return table(self.edges[-1] + HALF, self.edges, self.kinds, self.events, self.rst_n, self.shift)
+
+
+def test_restart_spacing_reads_a_late_pair_in_degrees():
+    late = 1e-12
+    result, _ = measure(forced_run(), LongSweep(shift=(0, late, 0, 0)).table(), FIF, restarts=True)
+    assert result["restart_first_err_deg"] == pytest.approx(late * 360 * FIF, rel=0.02)
+    assert result["restart_settled_err_deg"] == pytest.approx(late * 360 * FIF, rel=0.02)
+
+
+def test_restart_spacing_takes_the_worst_pair_either_way():
+    small, large = 0.5e-12, -1.5e-12
+    for shift in ((0, small, 0, large), (0, large, 0, small)):
+        result, _ = measure(forced_run(), LongSweep(shift=shift).table(), FIF, restarts=True)
+        assert result["restart_first_err_deg"] == pytest.approx(1.5e-12 * 360 * FIF, rel=0.02)
+
+
+def test_restart_spacing_needs_a_settled_tail():
+    with pytest.raises(MeasurementError):
+        measure(forced_run(), LongSweep(after=30).table(), FIF, restarts=True)
