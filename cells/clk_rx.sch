@@ -140,7 +140,7 @@ C {lab_pin.sym} 280 3230 0 1 {name=l81 lab=vc}
 C {lab_pin.sym} 320 3200 0 0 {name=l82 lab=o1}
 C {lab_pin.sym} 320 3260 0 0 {name=l83 lab=tn}
 C {lab_pin.sym} 320 3230 0 0 {name=l84 lab=vss}
-T {control input beside M1: vc adds to clk_p where the pair is steered, moving the switching point; 2 um gives about 10% of duty per volt} 460 3220 0 0 0.2 0.2 {}
+T {control input beside M1: vc adds to clk_p where the pair is steered, moving the switching point. At 4 um the receiver glitched at fs_hot} 460 3220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 3390 0 0 {name=MC2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 3390 0 1 {name=l85 lab=dm}
 C {lab_pin.sym} 320 3360 0 0 {name=l86 lab=o2}
@@ -199,49 +199,61 @@ C {lab_pin.sym} 320 4960 0 0 {name=l118 lab=ts}
 C {lab_pin.sym} 320 5020 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 320 4990 0 0 {name=l120 lab=vss}
 T {sense tail, 1/26 of the vbn reference: 1.9 uA in range A, 0.5 uA in B, so the loop gain follows the clock} 460 4980 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 5150 0 0 {name=CI model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 300 5120 0 0 {name=l121 lab=vc}
-C {lab_pin.sym} 300 5180 0 0 {name=l122 lab=vss}
-T {integrator, 96 fF: about 10 clock cycles of loop time constant in range A} 460 5140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 5310 0 0 {name=MK1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 5310 0 1 {name=l123 lab=vc}
-C {lab_pin.sym} 320 5280 0 0 {name=l124 lab=vc}
-C {lab_pin.sym} 320 5340 0 0 {name=l125 lab=dm}
-C {lab_pin.sym} 320 5310 0 0 {name=l126 lab=vss}
-T {clamp: holds vc within a threshold of dm with the clock stopped, about the range that 48 to 52% needs} 460 5300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 5470 0 0 {name=MK2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 5470 0 1 {name=l127 lab=dm}
-C {lab_pin.sym} 320 5440 0 0 {name=l128 lab=dm}
-C {lab_pin.sym} 320 5500 0 0 {name=l129 lab=vc}
-C {lab_pin.sym} 320 5470 0 0 {name=l130 lab=vss}
-T {clamp the other way} 460 5460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 5630 0 0 {name=MR1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 5630 0 1 {name=l131 lab=rst_n}
-C {lab_pin.sym} 320 5600 0 0 {name=l132 lab=vdd}
-C {lab_pin.sym} 320 5660 0 0 {name=l133 lab=rb}
-C {lab_pin.sym} 320 5630 0 0 {name=l134 lab=vdd}
-T {reset inverter} 460 5620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 5790 0 0 {name=MR2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 5790 0 1 {name=l135 lab=rst_n}
-C {lab_pin.sym} 320 5760 0 0 {name=l136 lab=rb}
-C {lab_pin.sym} 320 5820 0 0 {name=l137 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 5150 0 0 {name=MS6 l=3u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 5150 0 1 {name=l121 lab=vbn}
+C {lab_pin.sym} 320 5120 0 0 {name=l122 lab=tb}
+C {lab_pin.sym} 320 5180 0 0 {name=l123 lab=vss}
+C {lab_pin.sym} 320 5150 0 0 {name=l124 lab=vss}
+T {two more tail units in range B, where vbn gives a quarter, so the sense current is 3/4 of range A's (1.4 uA) and range B's slower clock still settles in 40 periods} 460 5140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 5310 0 0 {name=MS7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 5310 0 1 {name=l125 lab=range_sel}
+C {lab_pin.sym} 320 5280 0 0 {name=l126 lab=ts}
+C {lab_pin.sym} 320 5340 0 0 {name=l127 lab=tb}
+C {lab_pin.sym} 320 5310 0 0 {name=l128 lab=vss}
+T {switches MS6 in with range_sel} 460 5300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 5470 0 0 {name=CI model=cap_cmim w=11e-6 l=11e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 5440 0 0 {name=l129 lab=vc}
+C {lab_pin.sym} 300 5500 0 0 {name=l130 lab=vss}
+T {integrator, 182 fF: the loop gain is highest at fs_hot, where it must still settle without ringing, and lowest at tt} 460 5460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 5630 0 0 {name=MK1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 5630 0 1 {name=l131 lab=vc}
+C {lab_pin.sym} 320 5600 0 0 {name=l132 lab=vc}
+C {lab_pin.sym} 320 5660 0 0 {name=l133 lab=dm}
+C {lab_pin.sym} 320 5630 0 0 {name=l134 lab=vss}
+T {clamp: holds vc within a threshold of dm with the clock stopped, about the range that 48 to 52% needs} 460 5620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 5790 0 0 {name=MK2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 5790 0 1 {name=l135 lab=dm}
+C {lab_pin.sym} 320 5760 0 0 {name=l136 lab=dm}
+C {lab_pin.sym} 320 5820 0 0 {name=l137 lab=vc}
 C {lab_pin.sym} 320 5790 0 0 {name=l138 lab=vss}
-T {reset inverter pull-down} 460 5780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 5950 0 0 {name=MP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {clamp the other way} 460 5780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 5950 0 0 {name=MR1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 5950 0 1 {name=l139 lab=rst_n}
-C {lab_pin.sym} 320 5920 0 0 {name=l140 lab=dm}
-C {lab_pin.sym} 320 5980 0 0 {name=l141 lab=vc}
+C {lab_pin.sym} 320 5920 0 0 {name=l140 lab=vdd}
+C {lab_pin.sym} 320 5980 0 0 {name=l141 lab=rb}
 C {lab_pin.sym} 320 5950 0 0 {name=l142 lab=vdd}
-T {preset: vc = dm, the value a 50% clock needs, while rst_n is low} 460 5940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 6110 0 0 {name=MN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 6110 0 1 {name=l143 lab=rb}
-C {lab_pin.sym} 320 6080 0 0 {name=l144 lab=vc}
-C {lab_pin.sym} 320 6140 0 0 {name=l145 lab=dm}
+T {reset inverter} 460 5940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 6110 0 0 {name=MR2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 6110 0 1 {name=l143 lab=rst_n}
+C {lab_pin.sym} 320 6080 0 0 {name=l144 lab=rb}
+C {lab_pin.sym} 320 6140 0 0 {name=l145 lab=vss}
 C {lab_pin.sym} 320 6110 0 0 {name=l146 lab=vss}
-T {preset, NMOS half of the gate} 460 6100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 6270 0 0 {name=MN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 6270 0 1 {name=l147 lab=rb}
-C {lab_pin.sym} 320 6240 0 0 {name=l148 lab=sp}
-C {lab_pin.sym} 320 6300 0 0 {name=l149 lab=sn}
-C {lab_pin.sym} 320 6270 0 0 {name=l150 lab=vss}
-T {equalises the sense nodes in reset, so a clock that stood does not start the loop off} 460 6260 0 0 0.2 0.2 {}
+T {reset inverter pull-down} 460 6100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 6270 0 0 {name=MP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 6270 0 1 {name=l147 lab=rst_n}
+C {lab_pin.sym} 320 6240 0 0 {name=l148 lab=dm}
+C {lab_pin.sym} 320 6300 0 0 {name=l149 lab=vc}
+C {lab_pin.sym} 320 6270 0 0 {name=l150 lab=vdd}
+T {preset: vc = dm, the value a 50% clock needs, while rst_n is low} 460 6260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 6430 0 0 {name=MN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 6430 0 1 {name=l151 lab=rb}
+C {lab_pin.sym} 320 6400 0 0 {name=l152 lab=vc}
+C {lab_pin.sym} 320 6460 0 0 {name=l153 lab=dm}
+C {lab_pin.sym} 320 6430 0 0 {name=l154 lab=vss}
+T {preset, NMOS half of the gate} 460 6420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 6590 0 0 {name=MN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 6590 0 1 {name=l155 lab=rb}
+C {lab_pin.sym} 320 6560 0 0 {name=l156 lab=sp}
+C {lab_pin.sym} 320 6620 0 0 {name=l157 lab=sn}
+C {lab_pin.sym} 320 6590 0 0 {name=l158 lab=vss}
+T {equalises the sense nodes in reset, so a clock that stood does not start the loop off} 460 6580 0 0 0.2 0.2 {}

@@ -19,6 +19,9 @@ BUDGET = 0.2
 # The settled spacing is the mean over this many clock periods at the end of each segment
 SETTLED = 8
 
+# Clock periods from the reset release to the counter's first full state
+START = 4
+
 
 def read_table(path):
     table = lo.spectrum.read_table(path, COLUMNS)
@@ -31,14 +34,14 @@ def read_table(path):
     return {name: values[keep] for name, values in table.items()}
 
 
-def spacing_series(table, fif):
+def spacing_series(table, fif, begin=0.0):
     """Times of the lo0 crossings and the error of pairs 45, 90 and 135 at each, in degrees of the IF.
 
     A pair with no single crossing of the same sense within 1/16 of a period of its ideal time
     fails the measurement, as its counter is off its sequence."""
     period = 1 / fif
     reference, senses = lo.pair_crossings(table, 0)
-    inside = reference + 7 * period / 16 < table["time"][-1]
+    inside = (reference >= begin) & (reference + 7 * period / 16 < table["time"][-1])
     reference, senses = reference[inside], senses[inside]
     if len(reference) < 4:
         raise MeasurementError(f"pair lo0 crosses only {len(reference)} times")
@@ -97,11 +100,13 @@ def measure(table, fif, nseg, release, count=2):
     clock = 1 / (4 * fif)
     end = table["time"][-1]
     steps = [(0.5 + k * nseg) * clock for k in range(1, int((end / clock - 0.5) / nseg) + 1)]
-    bounds = [release] + [step for step in steps if release < step < end - SETTLED * clock] + [end]
+    # the counter starts two clk_p edges after the release, so its first crossings are skipped
+    begin = release + START * clock
+    bounds = [begin] + [step for step in steps if begin < step < end - SETTLED * clock] + [end]
     if len(bounds) != count + 2:
         raise MeasurementError(f"the run holds {len(bounds) - 2} duty steps, not {count}")
 
-    reference, errors = spacing_series(table, fif)
+    reference, errors = spacing_series(table, fif, begin)
     results = [segment(reference, errors, a, b, fif) for a, b in zip(bounds[:-1], bounds[1:])]
     settled = max(result[0] for result in results)
     return {
