@@ -4,16 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {Clock receiver with duty corrector} 0 -120 0 0 0.4 0.4 {}
+T {Clock receiver} 0 -120 0 0 0.4 0.4 {}
 C {ipin.sym} 0 0 0 0 {name=p1 lab=clk_p}
 C {ipin.sym} 0 40 0 0 {name=p2 lab=clk_n}
 C {ipin.sym} 0 80 0 0 {name=p3 lab=vbn}
-C {ipin.sym} 0 120 0 0 {name=p4 lab=rst_n}
-C {ipin.sym} 0 160 0 0 {name=p5 lab=range_sel}
-C {opin.sym} 0 200 0 0 {name=p6 lab=ckp}
-C {opin.sym} 0 240 0 0 {name=p7 lab=ckn}
-C {iopin.sym} 0 280 0 0 {name=p8 lab=vdd}
-C {iopin.sym} 0 320 0 0 {name=p9 lab=vss}
+C {opin.sym} 0 120 0 0 {name=p4 lab=ckp}
+C {opin.sym} 0 160 0 0 {name=p5 lab=ckn}
+C {iopin.sym} 0 200 0 0 {name=p6 lab=vdd}
+C {iopin.sym} 0 240 0 0 {name=p7 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 0 0 1 {name=l1 lab=clk_p}
 C {lab_pin.sym} 320 -30 0 0 {name=l2 lab=o1}
@@ -134,126 +132,3 @@ C {lab_pin.sym} 320 3010 0 0 {name=l78 lab=ckn}
 C {lab_pin.sym} 320 3070 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 320 3040 0 0 {name=l80 lab=vss}
 T {twin of M14} 460 3030 0 0 0.2 0.2 {}
-T {Duty corrector} 0 3170 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 3230 0 0 {name=MC1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 3230 0 1 {name=l81 lab=vc}
-C {lab_pin.sym} 320 3200 0 0 {name=l82 lab=o1}
-C {lab_pin.sym} 320 3260 0 0 {name=l83 lab=tn}
-C {lab_pin.sym} 320 3230 0 0 {name=l84 lab=vss}
-T {control input beside M1: vc adds to clk_p where the pair is steered, moving the switching point. At 4 um the receiver glitched at fs_hot} 460 3220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 3390 0 0 {name=MC2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 3390 0 1 {name=l85 lab=dm}
-C {lab_pin.sym} 320 3360 0 0 {name=l86 lab=o2}
-C {lab_pin.sym} 320 3420 0 0 {name=l87 lab=tn}
-C {lab_pin.sym} 320 3390 0 0 {name=l88 lab=vss}
-T {twin of MC1 on the reference dm, so that vc = dm is no correction. Both sit off while the clock stands, as tn is then above their gates} 460 3380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 300 3550 0 0 {name=RSP w=0.5e-6 l=50e-6 model=rsil body=vss spiceprefix=X b=35 m=1}
-C {lab_pin.sym} 300 3520 0 0 {name=l89 lab=ckp}
-C {lab_pin.sym} 300 3580 0 0 {name=l90 lab=sp}
-T {sense low-pass from ckp, 25 kohm; with CS and the sense gates about 3 ns, under a tenth of the loop's settling} 460 3540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 300 3710 0 0 {name=RSN w=0.5e-6 l=50e-6 model=rsil body=vss spiceprefix=X b=35 m=1}
-C {lab_pin.sym} 300 3680 0 0 {name=l91 lab=ckn}
-C {lab_pin.sym} 300 3740 0 0 {name=l92 lab=sn}
-T {twin of RSP} 460 3700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 3870 0 0 {name=CS model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 300 3840 0 0 {name=l93 lab=sp}
-C {lab_pin.sym} 300 3900 0 0 {name=l94 lab=sn}
-T {differential sense capacitor, 14 fF, between the halves so that common ripple stays off the pair} 460 3860 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 4030 0 0 {name=CSB model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 300 4000 0 0 {name=l95 lab=sp}
-C {lab_pin.sym} 300 4060 0 0 {name=l96 lab=sb}
-T {range B sense capacitor, 294 fF: at the 200 MHz clock the ripple would otherwise swing the sense pair past its linear range} 460 4020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 4190 0 0 {name=MSB l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 4190 0 1 {name=l97 lab=range_sel}
-C {lab_pin.sym} 320 4160 0 0 {name=l98 lab=sb}
-C {lab_pin.sym} 320 4220 0 0 {name=l99 lab=sn}
-C {lab_pin.sym} 320 4190 0 0 {name=l100 lab=vss}
-T {switches CSB in with range_sel; its 2 kohm is under a tenth of RSP} 460 4180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 4350 0 0 {name=MS1 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 4350 0 1 {name=l101 lab=sp}
-C {lab_pin.sym} 320 4320 0 0 {name=l102 lab=vc}
-C {lab_pin.sym} 320 4380 0 0 {name=l103 lab=ts}
-C {lab_pin.sym} 320 4350 0 0 {name=l104 lab=vss}
-T {sense pair, 10 um2 a device for about 1 mV of offset sigma against the 4.8 mV allocation} 460 4340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 4510 0 0 {name=MS2 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 4510 0 1 {name=l105 lab=sn}
-C {lab_pin.sym} 320 4480 0 0 {name=l106 lab=dm}
-C {lab_pin.sym} 320 4540 0 0 {name=l107 lab=ts}
-C {lab_pin.sym} 320 4510 0 0 {name=l108 lab=vss}
-T {twin of MS1} 460 4500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 4670 0 0 {name=MS3 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 4670 0 1 {name=l109 lab=dm}
-C {lab_pin.sym} 320 4640 0 0 {name=l110 lab=vdd}
-C {lab_pin.sym} 320 4700 0 0 {name=l111 lab=dm}
-C {lab_pin.sym} 320 4670 0 0 {name=l112 lab=vdd}
-T {mirror diode; wide, so dm sits one low Vsg under vdd, where MC2 is well on at the crossing} 460 4660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 4830 0 0 {name=MS4 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 4830 0 1 {name=l113 lab=dm}
-C {lab_pin.sym} 320 4800 0 0 {name=l114 lab=vdd}
-C {lab_pin.sym} 320 4860 0 0 {name=l115 lab=vc}
-C {lab_pin.sym} 320 4830 0 0 {name=l116 lab=vdd}
-T {mirror output; vc is the integrator node} 460 4820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 4990 0 0 {name=MS5 l=3u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 4990 0 1 {name=l117 lab=vbn}
-C {lab_pin.sym} 320 4960 0 0 {name=l118 lab=ts}
-C {lab_pin.sym} 320 5020 0 0 {name=l119 lab=vss}
-C {lab_pin.sym} 320 4990 0 0 {name=l120 lab=vss}
-T {sense tail, 1/26 of the vbn reference: 1.9 uA in range A, 0.5 uA in B, so the loop gain follows the clock} 460 4980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 5150 0 0 {name=MS6 l=3u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 5150 0 1 {name=l121 lab=vbn}
-C {lab_pin.sym} 320 5120 0 0 {name=l122 lab=tb}
-C {lab_pin.sym} 320 5180 0 0 {name=l123 lab=vss}
-C {lab_pin.sym} 320 5150 0 0 {name=l124 lab=vss}
-T {two more tail units in range B, where vbn gives a quarter, so the sense current is 3/4 of range A's (1.4 uA) and range B's slower clock still settles in 40 periods} 460 5140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 5310 0 0 {name=MS7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 5310 0 1 {name=l125 lab=range_sel}
-C {lab_pin.sym} 320 5280 0 0 {name=l126 lab=ts}
-C {lab_pin.sym} 320 5340 0 0 {name=l127 lab=tb}
-C {lab_pin.sym} 320 5310 0 0 {name=l128 lab=vss}
-T {switches MS6 in with range_sel} 460 5300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 5470 0 0 {name=CI model=cap_cmim w=11e-6 l=11e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 300 5440 0 0 {name=l129 lab=vc}
-C {lab_pin.sym} 300 5500 0 0 {name=l130 lab=vss}
-T {integrator, 182 fF: the loop gain is highest at fs_hot, where it must still settle without ringing, and lowest at tt} 460 5460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 5630 0 0 {name=MK1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 5630 0 1 {name=l131 lab=vc}
-C {lab_pin.sym} 320 5600 0 0 {name=l132 lab=vc}
-C {lab_pin.sym} 320 5660 0 0 {name=l133 lab=dm}
-C {lab_pin.sym} 320 5630 0 0 {name=l134 lab=vss}
-T {clamp: holds vc within a threshold of dm with the clock stopped, about the range that 48 to 52% needs} 460 5620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 5790 0 0 {name=MK2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 5790 0 1 {name=l135 lab=dm}
-C {lab_pin.sym} 320 5760 0 0 {name=l136 lab=dm}
-C {lab_pin.sym} 320 5820 0 0 {name=l137 lab=vc}
-C {lab_pin.sym} 320 5790 0 0 {name=l138 lab=vss}
-T {clamp the other way} 460 5780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 5950 0 0 {name=MR1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 5950 0 1 {name=l139 lab=rst_n}
-C {lab_pin.sym} 320 5920 0 0 {name=l140 lab=vdd}
-C {lab_pin.sym} 320 5980 0 0 {name=l141 lab=rb}
-C {lab_pin.sym} 320 5950 0 0 {name=l142 lab=vdd}
-T {reset inverter} 460 5940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 6110 0 0 {name=MR2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 6110 0 1 {name=l143 lab=rst_n}
-C {lab_pin.sym} 320 6080 0 0 {name=l144 lab=rb}
-C {lab_pin.sym} 320 6140 0 0 {name=l145 lab=vss}
-C {lab_pin.sym} 320 6110 0 0 {name=l146 lab=vss}
-T {reset inverter pull-down} 460 6100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 6270 0 0 {name=MP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 6270 0 1 {name=l147 lab=rst_n}
-C {lab_pin.sym} 320 6240 0 0 {name=l148 lab=dm}
-C {lab_pin.sym} 320 6300 0 0 {name=l149 lab=vc}
-C {lab_pin.sym} 320 6270 0 0 {name=l150 lab=vdd}
-T {preset: vc = dm, the value a 50% clock needs, while rst_n is low} 460 6260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 6430 0 0 {name=MN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 6430 0 1 {name=l151 lab=rb}
-C {lab_pin.sym} 320 6400 0 0 {name=l152 lab=vc}
-C {lab_pin.sym} 320 6460 0 0 {name=l153 lab=dm}
-C {lab_pin.sym} 320 6430 0 0 {name=l154 lab=vss}
-T {preset, NMOS half of the gate} 460 6420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 6590 0 0 {name=MN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 6590 0 1 {name=l155 lab=rb}
-C {lab_pin.sym} 320 6560 0 0 {name=l156 lab=sp}
-C {lab_pin.sym} 320 6620 0 0 {name=l157 lab=sn}
-C {lab_pin.sym} 320 6590 0 0 {name=l158 lab=vss}
-T {equalises the sense nodes in reset, so a clock that stood does not start the loop off} 460 6580 0 0 0.2 0.2 {}

@@ -316,6 +316,113 @@ rst_n must stay low for about a clock period for a clean clear; the benches hold
 around each release, because the LO lines kick the shared ibias node through the quads' dummy
 bias, which does no harm to the sequence.
 
+Duty corrector
+--------------
+
+The counter clocks flip-flops 0 and 2 on ckp and 1 and 3 on ckn, so a differential duty error d
+(a fraction of the clock period) moves the 45 and 135 degree pairs by d x 90 degrees, and the
+0.2 degree allocation leaves 50 +- 0.22%. clk_rx is to correct the duty of its own outputs.
+The receiver in the design has no corrector yet: the one described here met its rows in range
+A at tt and fs_hot, but it broke the LO benches, so it was taken out again and the duty rows
+stand open. Its schematic is in the history of this branch.
+
+The corrector low-passed ckp and ckn through RSP and RSN (25 kohm of rsil each) into sp and
+sn, with 14 fF between them, so sp - sn was the average of ckp - ckn, 2 vdd (D - 0.5), 24 mV
+per 1% of duty at 1.2 V. That average measures the spacing between the mid-points of ckp's rise
+and ckn's fall and of ckn's rise and ckp's fall, whatever the rise and fall times. A
+five-transistor OTA integrated it on CI into vc, and vc and the OTA's mirror node dm drove MC1
+and MC2, two NMOS devices beside the receiver's input pair on its tail. While the tail is shared
+at the clock crossing, the receiver then compares clk_p plus a share of vc with clk_n plus the
+same share of dm. vc = dm is no correction, and vc above dm lengthens ckp.
+
+=======================  ==============================================  ==========================================
+Part                     Value                                           Reason
+=======================  ==============================================  ==========================================
+Sense low-pass           RSP, RSN 25 kohm; CS 14 fF between sp and sn    a pole near 2 clock periods in range A
+Range B sense capacitor  CSB 294 fF, switched in by range_sel (MSB)      keeps the 200 MHz ripple off the pair
+Sense pair               MS1, MS2 10 um x 1 um                           10 um2 a device, about 1 mV of sigma
+Sense tail               1.9 uA in range A, 1.4 uA in range B (MS6)      loop gain per period similar in both ranges
+Mirror                   MS3, MS4 8 um x 1 um                            sets dm, the level of both control gates
+Integrator               CI 182 fF                                       see the loop below
+Control devices          MC1, MC2 2 um x 0.13 um                         about 10% of duty per volt at tt
+Clamp                    MK1, MK2, NMOS diodes between vc and dm         vc within about 0.45 V of dm
+Preset                   MP1, MN1 short vc to dm; MN2 shorts sp to sn    rst_n low; no correction, as 50% needs
+=======================  ==============================================  ==========================================
+
+Loop. The loop is an integrator behind the sense pole. Its gain exists only while the clock
+runs, so its stability is shown by the duty steps of lo_duty_a and lo_duty_b rather than by
+.ac. The integrator's gain is gm (2 vdd) Kd / CI, with gm about 28 uS (1.9 uA near weak
+inversion) and Kd the duty per volt of vc - dm. Kd is not a constant: MC1 and MC2 act only while
+the tail node sits low at the crossing, and Kd came out about twice as large at fs_hot as at
+tt. With CI at 96 fF the loop settled in 22 clock periods at tt with 0.26 degree of overshoot
+but rang by 0.5 to 1 degree at fs_hot; at 294 fF fs_hot settled in 32 periods and tt had not
+settled after 40. With 182 fF and 64-period duty segments, lo_duty_a read:
+
+=======  =======================  =================  ===========
+Corner   Settled spacing error    Periods to settle  Overshoot
+=======  =======================  =================  ===========
+tt       0.149 degree             44                 0
+fs_hot   0.181 degree             60                 0.79 degree
+=======  =======================  =================  ===========
+
+and hr_a at fs_hot read HR3 41.3 and 42.0 dBc and HR5 43.6 and 44.4 dBc at 49% and 51% duty.
+lo_offset_a (50% clock, 40 periods from the preset) read a residual of 0.063 degree, 0.07% of
+duty, at tt with nominal devices; the 20-sample run was not made. The offset allocation is
+4.8 mV of sense signal at 1.08 V against about 1 mV of sigma from the sense pair.
+
+Current. The sense resistors draw about vdd / (4 R) each from the clock drivers, about 24 uA
+at 1.2 V in either range, and the sense tail 1.9 uA (range A) or 1.4 uA (range B). In the whole
+mixer lo_b read 1.28 mA at tt with this corrector, but its counter was then off its sequence
+(below), so that figure is not the corrector's cost.
+
+These were met on the way (exploration decks on the LO generator with lumped line loads, then
+lo_duty_a, lo_duty_b, lo_a and lo_b, all schematic):
+
+- A control pair on its own tail, steering a current between o1 and o2, moved the duty by only
+  0.5% with 9.5 uA at tt. A 2% range would have needed about 50 uA in range A and 12 uA in
+  range B, so the control devices were put on the receiver's tail instead.
+- Control devices on both halves of the receiver, with a diode-stack reference, broke the clock
+  in range B (output duty 4.8%): with vc low the PMOS control device conducted while the clock
+  stood. The diode stack was also too weak a reference and drifted for 40 ns after each
+  release. With the reference at vbp, below the crossing, vc had almost no pull.
+- 4 um control devices made the receiver glitch at fs_hot, and the LO ran at the wrong rate.
+- dm is the level of both control gates. With MS3 and MS4 at 8 um x 1 um, MC1 and MC2 kept
+  pulling o1 and o2 down through the rising input edge so long at slow_hot that ckp and ckn
+  were high together from the preset on, and the counter left its sequence (lo_duty_a at
+  slow_hot). With 4 um x 1 um slow_hot broke the same way and tt was left at 0.30 degree. With
+  2 um x 2 um the counter ran at slow_hot, but MC2 had too little pull to correct 51%
+  (0.61 degree at tt).
+- PMOS control devices beside M3 and M4, meant to move both outputs of an input edge alike,
+  made the loop ring (7.4 degree overshoot at fs_hot) and range B worse (0.80 degree).
+- Range B did not settle. At 51% the sense read balanced while the LO was still 0.5 to
+  0.7 degree off (lo_duty_b at tt), and the gap grew with the correction. The control acts on
+  the NMOS half of the receiver, so it moves the fall of o1 and the rise of o2 of one input
+  edge by different amounts. The average of ckp - ckn sees both, the flip-flops follow one more
+  than the other, and with range B's slow edges the two part.
+- In the whole mixer, lo_a stopped with "timestep too small" (node ibias) during the clock's
+  stop low, at tt and at slow_hot, with and without the clamp and with the range B capacitor's
+  floating node tied. The same bench with the plain receiver runs through. lo_b at tt read 12
+  sequence errors and a 348 ps spacing error in its forced run, which starts with rst_n high, so
+  the preset never acts and the loop starts from a sense filter that held the stopped clock.
+
+A corrector that closes these cases must move both outputs of an input edge alike and add no
+current to o1 and o2 at its preset, or sense the LO pairs themselves (for example the average
+of lo0 XOR lo45 against lo45 XOR lo90, each 25% when the spacing is right). The forced runs of
+lo_a and lo_b will also need the corrector held at its preset by the bench.
+
+The benches for it are in place. lo_duty_a and lo_duty_b run the LO generator on the drawn
+quads with the fold currents from ideal sources, the duty stepped 49, 51 and 49% for 64 clock
+periods each, 20 ps (range A) or 100 ps (range B) steps and reltol 5e-3, and measure/lo_duty.py
+prints the worst settled spacing error (the mean over the last 8 periods of each segment), the
+periods until the 45 and 135 degree pairs stay within 0.2 degree, and the overshoot past zero.
+Steps of 20 ps moved the spacing by up to 0.8 ps in the forced run of lo_a, so these figures
+carry about 0.1 degree of solver error. hr_a at duty other than 0.5 opens its window 17 IF
+periods in, after the 64 periods the loop may take. lo_a and lo_b now run the clock for an IF
+period between their stops and 44 periods after the last, and print the spacing error of the
+first IF period after each restart and of the last two periods. These come from the sweep's
+coarse steps: with the plain receiver at 50% lo_a at tt read 1.54 degree for the first edges
+and 0.25 degree settled, so only their change means anything.
+
 Behavioural model
 -----------------
 
