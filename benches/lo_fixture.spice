@@ -1,6 +1,4 @@
-* LO generator test fixture: supply, bias reference and the drawn quads as its load. The fold nodes
-* carry their bench currents and the quad outputs sit at vdd. The deck sets fif and rsel and drives
-* clkp_s, clkn_s and rst_s.
+* LO generator on the drawn quads, whose fold nodes carry bench currents; the deck drives the clock
 
 .include $ROOT/spice/lo_gen.spice
 

@@ -410,7 +410,9 @@ current to o1 and o2 at its preset, or sense the LO pairs themselves (for exampl
 of lo0 XOR lo45 against lo45 XOR lo90, each 25% when the spacing is right). The forced runs of
 lo_a and lo_b will also need the corrector held at its preset by the bench.
 
-The benches for it are in place. lo_duty_a and lo_duty_b run the LO generator on the drawn
+The benches for it are in place, and without a corrector they read what d x 90 degrees
+predicts: lo_duty_a 0.898 degree at tt and 0.932 at fs_hot, lo_duty_b 0.901 degree at tt, and
+hr_a at fs_hot at 49% HR3 37.3 dBc. lo_duty_a and lo_duty_b run the LO generator on the drawn
 quads with the fold currents from ideal sources, the duty stepped 49, 51 and 49% for 64 clock
 periods each, 20 ps (range A) or 100 ps (range B) steps and reltol 5e-3, and measure/lo_duty.py
 prints the worst settled spacing error (the mean over the last 8 periods of each segment), the
@@ -422,6 +424,13 @@ period between their stops and 44 periods after the last, and print the spacing 
 first IF period after each restart and of the last two periods. These come from the sweep's
 coarse steps: with the plain receiver at 50% lo_a at tt read 1.54 degree for the first edges
 and 0.25 degree settled, so only their change means anything.
+
+Run times at one thread, measured with other runs sharing the machine: lo_duty_a 75 s at tt and
+80 s at fs_hot, lo_duty_b 123 s at tt, lo_offset_a 21 s, hr_a at one duty end 88 to 99 s at
+fs_hot, lo_a 55 to 67 s and lo_b 95 to 109 s with their longer sweeps (about 54 s and 89 s
+before). The duty benches at five corners, hr_a's two duty ends and 20 samples of lo_offset_a
+add about 25 CPU minutes to CI, more than the budget allows, so shorter segments (about 40
+periods once the loop settles in under 30) and coarser steps in range B are the next cuts.
 
 Behavioural model
 -----------------
