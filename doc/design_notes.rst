@@ -399,9 +399,14 @@ lo_duty_a, lo_duty_b, lo_a and lo_b, all schematic):
   the NMOS half of the receiver, so it moves the fall of o1 and the rise of o2 of one input
   edge by different amounts. The average of ckp - ckn sees both, the flip-flops follow one more
   than the other, and with range B's slow edges the two part.
-- In the whole mixer, lo_a stopped with "timestep too small" (node ibias) during the clock's
-  stop low, at tt and at slow_hot, with and without the clamp and with the range B capacitor's
-  floating node tied. The same bench with the plain receiver runs through. lo_b at tt read 12
+- In the whole mixer, lo_a stopped with "timestep too small" (node ibias) 120 ns into the
+  clock's stop low, at tt and at slow_hot, also with a 1 ns step limit. The nodes saved up to the
+  stop show why: with sp at 0 and sn at vdd the integrator had wound vc up to 1.18 V, 0.38 V
+  above dm, where the clamp diodes (their threshold raised by the body effect) do not yet
+  conduct. MC1 then held the receiver's tail node at 0.40 V instead of about 0.75 V and pulled o1
+  down against M3, so the stopped receiver oscillated (sp swung between 0 and 1 V). The clamp must
+  hold vc within about 0.1 V of dm, which MOS diodes cannot. The same bench with the plain
+  receiver runs through. lo_b at tt read 12
   sequence errors and a 348 ps spacing error in its forced run, which starts with rst_n high, so
   the preset never acts and the loop starts from a sense filter that held the stopped clock.
 
