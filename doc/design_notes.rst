@@ -345,7 +345,7 @@ Sense tail               1.9 uA in range A, 1.4 uA in range B (MS6)      loop ga
 Mirror                   MS3, MS4 8 um x 1 um                            sets dm, the level of both control gates
 Integrator               CI 182 fF                                       see the loop below
 Control devices          MC1, MC2 2 um x 0.13 um                         about 10% of duty per volt at tt
-Clamp                    MK1, MK2, NMOS diodes between vc and dm         vc within about 0.45 V of dm
+Clamp                    MK1, MK2, NMOS diodes between vc and dm         meant to hold vc near dm; too loose
 Preset                   MP1, MN1 short vc to dm; MN2 shorts sp to sn    rst_n low; no correction, as 50% needs
 =======================  ==============================================  ==========================================
 
@@ -405,10 +405,11 @@ lo_duty_a, lo_duty_b, lo_a and lo_b, all schematic):
   above dm, where the clamp diodes (their threshold raised by the body effect) do not yet
   conduct. MC1 then held the receiver's tail node at 0.40 V instead of about 0.75 V and pulled o1
   down against M3, so the stopped receiver oscillated (sp swung between 0 and 1 V). The clamp must
-  hold vc within about 0.1 V of dm, which MOS diodes cannot. The same bench with the plain
-  receiver runs through. lo_b at tt read 12
-  sequence errors and a 348 ps spacing error in its forced run, which starts with rst_n high, so
-  the preset never acts and the loop starts from a sense filter that held the stopped clock.
+  hold vc within about 0.1 V of dm, which these diodes cannot. The same bench with the plain
+  receiver runs through.
+- lo_b at tt read 12 sequence errors and a 348 ps spacing error in its forced run, which starts
+  with rst_n high, so the preset never acts and the loop starts from a sense filter that held
+  the stopped clock.
 
 A corrector that closes these cases must move both outputs of an input edge alike and add no
 current to o1 and o2 at its preset, or sense the LO pairs themselves (for example the average
