@@ -5,7 +5,14 @@
 override PDK := ihp-sg13g2
 export PDK
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-PYTHON ?= python3
+
+# Python environment, made from requirements.txt on first use. signoff's post commands call
+# python3, so the environment comes first on PATH; the host's python3 is found before that.
+HOST_PYTHON := $(shell command -v python3)
+VENV := $(CURDIR)/.venv
+PYTHON := $(VENV)/bin/python3
+PYENV := $(VENV)/installed
+export PATH := $(VENV)/bin:$(PATH)
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
@@ -14,6 +21,11 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 .DELETE_ON_ERROR:
 
 all: netlists model
+
+$(PYENV): requirements.txt
+	$(HOST_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
 
 netlists: $(NETLISTS)
 
@@ -25,22 +37,22 @@ build/xschem/%.spice: cells/%.sch
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "netlist of $* has missing devices"; rm -f $@; exit 1; }
 
-test:
+test: $(PYENV)
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout extracted
+signoff: netlists layout extracted model
 	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
 		signoff run $$config || exit 1; done
 
 # The test command: unit tests, then the whole sign-off; only SIGNOFF PASS is signed off
-check: netlists layout extracted model
+check: netlists layout extracted model $(PYENV)
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/gm_array.toml
 	signoff run signoff/quad_array.toml
 	signoff run signoff/azohrmixer.toml
 
 # Range A harmonic bench at typical, with its spectrum plot
-spectrum: netlists
+spectrum: netlists layout extracted $(PYENV)
 	signoff sim signoff/azohrmixer.toml hr_a --corner tt --samples 0
 	$(PYTHON) -m measure.plot --file build/signoff/azohrmixer.sim.hr_a/spec/hr_a/tt/hr.txt \
 		--fif 367.6e6 --periods 4 --png build/hr_a_spectrum.png
@@ -70,10 +82,10 @@ extracted: $(EXTRACTED)
 
 # signoff extract returns the project's own netlist once the configuration names one, so
 # Magic's extraction is taken through a copy of the configuration without it
-build/extracted/%.reduced.spice: build/layout/%.gds build/xschem/%.spice layout/reduce.py signoff/%.toml
+build/extracted/%.reduced.spice: build/layout/%.gds build/xschem/%.spice layout/reduce.py signoff/%.toml | $(PYENV)
 	grep -v '^extracted' signoff/$*.toml > build/$*.magic.toml
 	signoff extract build/$*.magic.toml $*
-	$(PYTHON) -m layout.reduce build/extracted/$*.spice $@
+	$(PYTHON) -m layout.reduce build/extracted/$*.spice $@ --schematic build/xschem/$*.spice
 
 layout-png: $(addprefix doc/,$(addsuffix .png,$(DRAWN)))
 
@@ -96,7 +108,7 @@ build/crossings.toml: signoff/azohrmixer.toml
 		'[[corner]]' 'name = "ff_cold_res_wcs"' 'process = "ff"' 'vdd = 1.32' 'temp = -40' 'res = "wcs"' 'cap = "wcs"' \
 		'[[corner]]' 'name = "ff_hot_low_res_wcs"' 'process = "ff"' 'vdd = 1.08' 'temp = 105' 'res = "wcs"' 'cap = "wcs"' > $@
 
-crossings: netlists build/crossings.toml
+crossings: netlists extracted build/crossings.toml $(PYENV)
 	@mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do ( for corner in $(CROSSINGS); do \
 		signoff sim build/crossings.toml $$bench --corner $$corner --samples 0 2>&1 | grep "^$$bench "; \
@@ -104,14 +116,14 @@ crossings: netlists build/crossings.toml
 	cat $(addprefix build/crossings/,$(addsuffix .txt,$(CROSSING_BENCHES)))
 
 # Weights and offset currents of the three transconductor cells over 300 mismatch samples
-mismatch-dc: netlists extracted
+mismatch-dc: netlists extracted $(PYENV)
 	signoff sim signoff/azohrmixer.toml gm_offset --corner tt --samples 300 | grep "^gm_offset"
 
 # Harmonic rejection over 300 mismatch samples at typical, fixed seeds, both ranges; the
 # worst, median and count under the specification's 32 dBc are recorded in the design notes
 MISMATCH_JOBS ?= 4
 
-mismatch-300: netlists extracted
+mismatch-300: netlists extracted $(PYENV)
 	signoff sim signoff/azohrmixer.toml hr_a hr_b --corner tt --samples 300 -j $(MISMATCH_JOBS) \
 		--out build/mismatch-300 > build/mismatch-300.log; status=$$?; \
 	$(PYTHON) -m measure.mismatch build/mismatch-300/spec/values.csv --samples 300 \
@@ -126,20 +138,20 @@ CG_SWEEP_RUN ?= build/cg-sweep
 
 datasheet-png: doc/hr_a_spectrum.png doc/hr_b_spectrum.png doc/hr_corners.png doc/cg_sweep.png doc/model_curves.png
 
-doc/hr_a_spectrum.png: $(DATASHEET_RUN)/spec/hr_a/tt/hr.txt measure/plot.py
+doc/hr_a_spectrum.png: $(DATASHEET_RUN)/spec/hr_a/tt/hr.txt measure/plot.py | $(PYENV)
 	$(PYTHON) -m measure.plot --file $< --fif 367.6e6 --periods 4 --png $@
 
-doc/hr_b_spectrum.png: $(DATASHEET_RUN)/spec/hr_b/tt/hr.txt measure/plot.py
+doc/hr_b_spectrum.png: $(DATASHEET_RUN)/spec/hr_b/tt/hr.txt measure/plot.py | $(PYENV)
 	$(PYTHON) -m measure.plot --file $< --fif 50e6 --periods 4 --png $@
 
-doc/hr_corners.png: $(DATASHEET_RUN)/spec/values.csv measure/corners.py measure/values.py
+doc/hr_corners.png: $(DATASHEET_RUN)/spec/values.csv measure/corners.py measure/values.py | $(PYENV)
 	$(PYTHON) -m measure.corners $< --png $@
 
-doc/model_curves.png: $(DATASHEET_RUN)/spec/model_a/tt/model/two_tone.txt measure/model_curves.py
+doc/model_curves.png: $(DATASHEET_RUN)/spec/model_a/tt/model/two_tone.txt measure/model_curves.py | $(PYENV)
 	$(PYTHON) -m measure.model_curves --range-a $(DATASHEET_RUN)/spec/model_a/tt/model \
 		--range-b $(DATASHEET_RUN)/spec/model_b/tt/model --png $@
 
-doc/cg_sweep.png: $(CG_SWEEP_RUN)/spec/values.csv measure/gain_curve.py measure/values.py
+doc/cg_sweep.png: $(CG_SWEEP_RUN)/spec/values.csv measure/gain_curve.py measure/values.py | $(PYENV)
 	$(PYTHON) -m measure.gain_curve $< --png $@
 
 # Conversion gain against baseband frequency at typical. Copies of the gain benches put the tone
@@ -173,7 +185,7 @@ build/cg_sweep.toml: Makefile
 		done; \
 	done
 
-cg-sweep: netlists extracted build/cg_sweep.toml $(addprefix build/cg_sweep/,$(addsuffix .sp,$(CG_SWEEP_BENCHES)))
+cg-sweep: netlists extracted $(PYENV) build/cg_sweep.toml $(addprefix build/cg_sweep/,$(addsuffix .sp,$(CG_SWEEP_BENCHES)))
 	signoff sim build/cg_sweep.toml $(CG_SWEEP_BENCHES) --corner tt --samples 0 -j $(CG_SWEEP_JOBS) \
 		--out $(CG_SWEEP_RUN)
 	$(PYTHON) -m measure.gain_curve $(CG_SWEEP_RUN)/spec/values.csv --png doc/cg_sweep.png
@@ -181,7 +193,7 @@ cg-sweep: netlists extracted build/cg_sweep.toml $(addprefix build/cg_sweep/,$(a
 # LO sequencer RTL: the Icarus testbench, then the stock OpenROAD flow into build/flow
 .PHONY: logic
 
-logic:
+logic: $(PYENV)
 	$(PYTHON) -m measure.logic_bench
 	flow/run.sh
 
@@ -204,7 +216,7 @@ build/im3-transistor.toml: signoff/azohrmixer.toml
 		'cell = ["gm_array", "bias_ref", "quad_array", "rload", "sf_buffer", "clk_rx", "lo_dff", "lo_drv", "lo_sync"]' \
 		'command = "python3 -m model.run --range a --bench two-tone"' 'minutes = 60' > $@
 
-im3-transistor: netlists extracted model build/im3-transistor.toml
+im3-transistor: netlists extracted model $(PYENV) build/im3-transistor.toml
 	signoff sim build/im3-transistor.toml im3_transistor_a --corner $(IM3_CORNER) --samples 0 \
 		--out build/im3-transistor > build/im3-transistor.log 2>&1; status=$$?; \
 		cat build/im3-transistor.log; exit $$status

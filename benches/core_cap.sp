@@ -4,7 +4,7 @@ core_cap: capacitance of each fold net of the transconductor and quads together,
 * unit, so that the three cells' fold time constants agree.
 
 vdd vdd 0 {vdd}
-iib 0 ibias 50u
+iib vdd ibias 50u
 vrs range_sel 0 0
 xbias bb_cm ibias range_sel vbp vdd 0 bias_ref
 ebp bb_p 0 bb_cm 0 1

@@ -5,7 +5,7 @@ gm_offset: DC weights and offset currents of the three transconductor cells, ran
 .param toff = 0
 
 vdd vdd 0 {vdd}
-iib 0 ibias 50u
+iib vdd ibias 50u
 vrs range_sel 0 0
 xbias bb_cm ibias range_sel vbp_ref vdd 0 bias_ref
 

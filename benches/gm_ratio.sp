@@ -3,7 +3,7 @@ gm_ratio: range A DC transconductance of cells B and C against cell A, fold node
 
 * supply, bias cell and range A
 vdd vdd 0 {vdd}
-iib 0 ibias 50u
+iib vdd ibias 50u
 vrs range_sel 0 0
 xbias bb_cm ibias range_sel vbp vdd 0 bias_ref
 

@@ -11,7 +11,7 @@
 
 * supply and bias
 vdd vdd 0 {vdd}
-iib 0 ibias 50u
+iib vdd ibias 50u
 vrs range_sel 0 {rsel*vdd}
 
 * clock and reset through their source impedance; the deck drives clkp_s, clkn_s and rst_s

@@ -65,7 +65,7 @@ def transconductor(includes, span):
     return f"""gm_array alone, fold nodes held at the fold replica, differential input swept
 {includes}.param rsel = {span.rsel}
 vdd vdd 0 {{vdd}}
-iib 0 ibias 50u
+iib vdd ibias 50u
 vrs range_sel 0 {{rsel*vdd}}
 xbias bb_cm ibias range_sel vbp vdd 0 bias_ref
 vin vin 0 0
@@ -101,8 +101,8 @@ vcn clkn_s 0 {{vdd}}
 vrst rst_s 0 0
 vbp bbp_s cm dc 0
 ebn cm bbn_s bbp_s cm 1
-iap 0 xdut.fa_p dc 0 ac 0.5
-ian xdut.fa_n 0 dc 0 ac 0.5
+iap 0 xdut.load_p dc 0 ac 0.5
+ian xdut.load_n 0 dc 0 ac 0.5
 
 .control
 save bb_p bb_n xdut.load_p xdut.load_n out_p out_n
@@ -110,7 +110,7 @@ dc vbp {-SWEEP / 2} {SWEEP / 2} {SWEEP_STEP / 2}
 let vin = v(bb_p) - v(bb_n)
 let vload = v(xdut.load_p) - v(xdut.load_n)
 {WRITE}wrdata path_dc.txt vin vload
-* 1 A of differential current into the fold nodes of cell A
+* 1 A of differential current into the load nodes
 ac dec 40 1e4 3e10
 let zload = mag(v(xdut.load_p) - v(xdut.load_n))
 let zout = mag(v(out_p) - v(out_n))
@@ -124,7 +124,7 @@ def follower(includes, span):
     return f"""sf_buffer alone, gates driven about vdd, where the bias resistors hold them
 {includes}.param rsel = {span.rsel}
 vdd vdd 0 {{vdd}}
-iib 0 ibias 50u
+iib vdd ibias 50u
 vrs range_sel 0 {{rsel*vdd}}
 xbias bb_cm ibias range_sel vbp vdd 0 bias_ref
 vlp ld_p 0 {{vdd/2}}
@@ -179,7 +179,7 @@ def switch_pairs(includes, span):
 {includes}.param rsel = {span.rsel}
 .param level = {{vdd}}
 vdd vdd 0 {{vdd}}
-iib 0 ibias 50u
+iib vdd ibias 50u
 vrs range_sel 0 {{rsel*vdd}}
 xbias bb_cm ibias range_sel vbp vdd 0 bias_ref
 bbp bb_p 0 v = v(bb_cm) + 0.05

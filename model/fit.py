@@ -171,12 +171,14 @@ def _interpolate_log(freq, values, at):
 
 
 def pole(f1, ratio, f2):
-    """Single pole that takes the magnitude at f2 to ratio times that at f1 (f1 < f2), or none."""
+    """Single pole that takes the magnitude at f2 to ratio times that at f1 (f1 < f2)."""
     if not ratio > 0:
         raise MeasurementError(f"response ratio {ratio} is not positive")
+    if ratio >= 1:
+        raise MeasurementError(f"the response does not fall from {f1:.4g} Hz to {f2:.4g} Hz, so no pole fits")
     denominator = ratio ** 2 * f2 ** 2 - f1 ** 2
-    if ratio >= 1 or denominator <= 0:
-        return 1e3 * f2
+    if denominator <= 0:
+        raise MeasurementError(f"the response falls faster than one pole from {f1:.4g} Hz to {f2:.4g} Hz")
     return math.sqrt(denominator / (1 - ratio ** 2))
 
 
@@ -193,7 +195,7 @@ def output_response(freq, zload, zout, fif, load_slope, follower_slope):
     """Load pole, coupling corner, output pole and mid-band factor from the output path's .ac.
 
     zload and zout are the magnitudes of the load and output differential voltages over a
-    differential current into the fold nodes. The coupling corner is the -3 dB point of output
+    differential current into the load nodes. The coupling corner is the -3 dB point of output
     over load below mid-band. The poles take their magnitudes from mid-band to the IF, and kmid
     sets the model's gain at the IF to the measured one (the follower's bias resistor loads the
     load above the coupling corner)."""
@@ -219,12 +221,11 @@ def output_response(freq, zload, zout, fif, load_slope, follower_slope):
     fcouple = math.exp(math.log(freq[index]) + weight * (math.log(freq[index + 1]) - math.log(freq[index])))
 
     at_if = {name: _interpolate_log(freq, values, fif) for name, values in (("zload", zload), ("zout", zout))}
-    if fmid < fif:
-        fload = pole(fmid, at_if["zload"] / zload[middle], fif)
-        corrected = share / highpass(freq, fcouple)
-        fout = pole(fmid, _interpolate_log(freq, corrected, fif) / corrected[middle], fif)
-    else:
-        fload = fout = 1e3 * fif
+    if not fmid < fif:
+        raise MeasurementError(f"output path response: mid-band at {fmid:.4g} Hz is not below the IF")
+    fload = pole(fmid, at_if["zload"] / zload[middle], fif)
+    corrected = share / highpass(freq, fcouple)
+    fout = pole(fmid, _interpolate_log(freq, corrected, fif) / corrected[middle], fif)
 
     model = abs(load_slope) * follower_slope * highpass(fif, fcouple) * single_pole(fif, fload) * single_pole(fif, fout)
     return {"fload": fload, "fcouple": fcouple, "fout": fout, "kmid": float(at_if["zout"] / model)}

@@ -195,19 +195,25 @@ def model_bench(bench, span):
     return result
 
 
+def match_figures(model, transistors, model_phases, transistor_phases):
+    """Worst sideband gain difference of model and transistors, and the worst phase difference."""
+    phase = max(abs(tones.phase_difference(model_phases[side], transistor_phases[side])) for side in ("usb", "lsb"))
+    if phase > INVERTED:
+        raise MeasurementError(f"model sidebands are {phase:.1f} degrees off the transistors', so its sign is wrong")
+    return {
+        "cg_error_db": max(abs(model[name] - transistors[name]) for name in ("cg_usb_db", "cg_lsb_db")),
+        "cg_usb_db": transistors["cg_usb_db"], "cg_lsb_db": transistors["cg_lsb_db"],
+        "model_cg_usb_db": model["cg_usb_db"], "model_cg_lsb_db": model["cg_lsb_db"],
+        "cg_phase_error_deg": phase,
+    }
+
+
 def match_bench(bench, span):
     parameters, sources, figures = block_runs(bench, span)
     model, model_phases = model_gain(bench, span, parameters, sources)
     transistors, transistor_phases, seconds = transistor_gain(bench, span)
-    phase = max(abs(tones.phase_difference(model_phases[side], transistor_phases[side])) for side in ("usb", "lsb"))
-    if phase > INVERTED:
-        raise MeasurementError(f"model sidebands are {phase:.1f} degrees off the transistors', so its sign is wrong")
-    result = {
-        "cg_error_db": max(abs(model[name] - transistors[name]) for name in ("cg_usb_db", "cg_lsb_db")),
-        "cg_usb_db": transistors["cg_usb_db"], "cg_lsb_db": transistors["cg_lsb_db"],
-        "model_cg_usb_db": model["cg_usb_db"], "model_cg_lsb_db": model["cg_lsb_db"],
-        "cg_phase_error_deg": phase, "transistor_cpu_s": seconds,
-    }
+    result = match_figures(model, transistors, model_phases, transistor_phases)
+    result["transistor_cpu_s"] = seconds
     result.update(figures)
     return result
 

@@ -171,3 +171,44 @@ def test_model_two_tone_im3_of_a_known_cubic(model_folder):
     tone = 0.1 / scale
     expected = 20 * math.log10(0.75 * abs(a3) * tone ** 3 / abs(a1 * tone + 2.25 * a3 * tone ** 3))
     assert figures["im3_dbc"] == pytest.approx(expected, abs=0.2)
+
+
+# Model against transistors
+
+def gains(usb, lsb):
+    return {"cg_usb_db": usb, "cg_lsb_db": lsb}
+
+
+def test_match_takes_the_worse_sideband_upper_first():
+    result = run_module.match_figures(gains(-6.0, -6.5), gains(-6.2, -6.0), {"usb": 10.0, "lsb": 20.0},
+                                      {"usb": 12.0, "lsb": 15.0})
+    assert result["cg_error_db"] == pytest.approx(0.5)
+    assert result["cg_phase_error_deg"] == pytest.approx(5.0)
+
+
+def test_match_takes_the_worse_sideband_lower_first():
+    result = run_module.match_figures(gains(-6.5, -6.0), gains(-6.0, -6.2), {"usb": 20.0, "lsb": 10.0},
+                                      {"usb": 15.0, "lsb": 12.0})
+    assert result["cg_error_db"] == pytest.approx(0.5)
+    assert result["cg_phase_error_deg"] == pytest.approx(5.0)
+
+
+def test_match_reads_a_model_gain_below_and_above_alike():
+    below = run_module.match_figures(gains(-7.0, -7.0), gains(-6.0, -6.0), {"usb": 0.0, "lsb": 0.0},
+                                     {"usb": 0.0, "lsb": 0.0})
+    above = run_module.match_figures(gains(-5.0, -5.0), gains(-6.0, -6.0), {"usb": 0.0, "lsb": 0.0},
+                                     {"usb": 0.0, "lsb": 0.0})
+    assert below["cg_error_db"] == pytest.approx(1.0)
+    assert above["cg_error_db"] == pytest.approx(1.0)
+
+
+def test_match_of_an_inverted_model_fails():
+    with pytest.raises(MeasurementError, match="sign is wrong"):
+        run_module.match_figures(gains(-6.0, -6.0), gains(-6.0, -6.0), {"usb": 185.0, "lsb": 5.0},
+                                 {"usb": 5.0, "lsb": 5.0})
+
+
+def test_match_across_the_phase_wrap_is_near():
+    result = run_module.match_figures(gains(-6.0, -6.0), gains(-6.0, -6.0), {"usb": 178.0, "lsb": 0.0},
+                                      {"usb": -178.0, "lsb": 0.0})
+    assert result["cg_phase_error_deg"] == pytest.approx(4.0)

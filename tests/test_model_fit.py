@@ -146,6 +146,30 @@ def test_output_response_must_span_the_if():
         fit.output_response(freq[keep], zload[keep], zout[keep], FIF, -330.0, 0.85)
 
 
+def test_output_response_of_a_flat_load_fails():
+    freq, zload, zout = path_response(1e13, 3e6, 1.6e9)
+    zload = np.full(len(freq), 330.0)
+    with pytest.raises(MeasurementError, match="does not fall"):
+        fit.output_response(freq, zload, zout, FIF, -330.0, 0.85)
+
+
+def test_output_response_steeper_than_a_pole_fails():
+    freq, zload, zout = path_response(1.2e9, 3e6, 1.6e9)
+    zload = np.where(freq > 1e8, zload * (1e8 / freq) ** 3, zload)
+    with pytest.raises(MeasurementError, match="faster than one pole"):
+        fit.output_response(freq, zload, zout, FIF, -330.0, 0.85)
+
+
+def test_output_response_with_mid_band_above_the_if_fails():
+    freq, zload, zout = path_response(1.2e9, 5e8, 1.6e10)
+    with pytest.raises(MeasurementError, match="not below the IF"):
+        fit.output_response(freq, zload, zout, FIF, -330.0, 0.85)
+
+
+def test_pole_takes_a_known_ratio():
+    assert fit.pole(1e7, 1 / math.sqrt(2), 1e9) == pytest.approx(1e9, rel=1e-3)
+
+
 # LO edges
 
 def lo_table(skews, edge=70e-12, periods=4, step=1e-12):
@@ -206,6 +230,7 @@ def test_lo_sources_reproduce_the_crossings():
         table[f"{pair}_p"], table[f"{pair}_n"] = plus, VDD - plus
     again = fit.lo_edges(table, VDD, FIF, PERIOD)
     for pair in fit.PAIRS:
-        assert (again[pair]["rise"] - edges[pair]["rise"]) % PERIOD * 1e12 == pytest.approx(0, abs=0.05)
+        shift = (again[pair]["rise"] - edges[pair]["rise"] + PERIOD / 2) % PERIOD - PERIOD / 2
+        assert shift * 1e12 == pytest.approx(0, abs=0.05)
         assert again[pair]["skew"] * 1e12 == pytest.approx(edges[pair]["skew"] * 1e12, abs=0.05)
         assert again[pair]["rise_edge"] == pytest.approx(edges[pair]["rise_edge"], rel=0.01)

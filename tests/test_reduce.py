@@ -3,7 +3,7 @@
 import pytest
 
 from helpers import run_cli
-from layout.reduce import ReduceError, reduce, value
+from layout.reduce import ReduceError, instances, reduce, value
 
 NETLIST = """* cell, extracted by Magic
 .subckt cell d g s vdd vss
@@ -16,6 +16,16 @@ X5 net_1 s vss rsil l=2u w=1u
 X6 vss vss vss rsil l=2u w=1u
 C0 d s 1.5f
 .ends cell
+"""
+
+
+SCHEMATIC = """* cell, schematic
+.subckt cell d g s vdd vss
+XM1[1] d g s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XM1[0] s g d vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XM2 d g s vss sg13_lv_nmos w=0.5u l=0.26u ng=1 m=1
+XM3 d g vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=1
+.ends
 """
 
 
@@ -57,11 +67,50 @@ def test_missing_end_and_garbled_values_fail():
         reduce(NETLIST.replace("w=0.5u l=0.26u", "w=0.5x l=0.26u").splitlines())
 
 
+def test_fingers_split_into_the_schematic_instances():
+    lines, count, _, _ = reduce(NETLIST.splitlines(), instances(SCHEMATIC.splitlines()))
+    assert count == 4
+    short = [parameters(fields) for fields in devices(lines) if "l=0.13u" in fields]
+    assert len(short) == 2
+    for values in short:
+        assert values["w"] == pytest.approx(0.5e-6)
+        assert values["ng"] == 1
+        assert values["ad"] == pytest.approx((0.1e-12 + 0.4e-12) / 2)
+
+
+def test_schematic_multiplier_counts_as_instances():
+    counts = instances(SCHEMATIC.replace("XM3 d g vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=1",
+                                         "XM3 d g vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=2").splitlines())
+    assert counts[("d", "g", "vdd", "vdd", "sg13_lv_pmos", 500)] == 2
+
+
+def test_device_missing_from_the_schematic_fails():
+    schematic = SCHEMATIC.replace("XM2 d g s vss sg13_lv_nmos w=0.5u l=0.26u ng=1 m=1\n", "")
+    with pytest.raises(ReduceError, match="no schematic device"):
+        reduce(NETLIST.splitlines(), instances(schematic.splitlines()))
+
+
+def test_fingers_that_do_not_split_fail():
+    schematic = SCHEMATIC.replace("XM2 d g s", "XM2[1] d g s vss sg13_lv_nmos w=0.5u l=0.26u ng=1 m=1\nXM2[0] d g s")
+    with pytest.raises(ReduceError, match="do not split"):
+        reduce(NETLIST.splitlines(), instances(schematic.splitlines()))
+
+
+def test_schematic_without_devices_fails():
+    with pytest.raises(ReduceError, match="no MOS"):
+        instances(["* empty", ".subckt cell a b", ".ends"])
+
+
 def test_command_line(tmp_path):
     source = tmp_path / "cell.spice"
     source.write_text(NETLIST)
-    result = run_cli("layout.reduce", str(source), str(tmp_path / "cell.reduced.spice"))
+    schematic = tmp_path / "cell.sch.spice"
+    schematic.write_text(SCHEMATIC)
+    result = run_cli("layout.reduce", str(source), str(tmp_path / "cell.reduced.spice"), "--schematic", str(schematic))
     assert result.returncode == 0, result.stderr
-    assert (tmp_path / "cell.reduced.spice").read_text().count("Xm") == 3
-    missing = run_cli("layout.reduce", str(tmp_path / "none.spice"), str(tmp_path / "out.spice"))
+    assert (tmp_path / "cell.reduced.spice").read_text().count("Xm") == 4
+    missing = run_cli("layout.reduce", str(tmp_path / "none.spice"), str(tmp_path / "out.spice"),
+                      "--schematic", str(schematic))
     assert missing.returncode != 0
+    no_schematic = run_cli("layout.reduce", str(source), str(tmp_path / "out.spice"))
+    assert no_schematic.returncode != 0
