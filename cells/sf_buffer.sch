@@ -18,7 +18,7 @@ C {lab_pin.sym} 0 230 0 0 {name=l6 lab=g_p}
 C {sg13g2_pr/rsil.sym} 200 200 0 0 {name=RBN w=0.5e-6 l=20e-6 model=rsil body=vss spiceprefix=X b=42 m=1}
 C {lab_pin.sym} 200 170 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 200 230 0 0 {name=l8 lab=g_n}
-T {Followers at 250 uA: 1/gm near 300 ohm against the 0.3 pF load} 400 -80 0 0 0.2 0.2 {}
+T {Followers at 200 uA: 1/gm near 330 ohm against the 0.3 pF load} 400 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MFP l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 0 0 0 {name=l9 lab=g_p}
 C {lab_pin.sym} 420 -30 0 0 {name=l10 lab=vdd}
@@ -29,13 +29,13 @@ C {lab_pin.sym} 580 0 0 0 {name=l13 lab=g_n}
 C {lab_pin.sym} 620 -30 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} 620 30 0 0 {name=l15 lab=out_n}
 C {lab_pin.sym} 620 0 0 0 {name=l16 lab=vss}
-T {Sinks of fifteen bias fingers, 250 uA in range A} 400 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MSP l=1.5u w=52.5u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Sinks of twelve bias fingers, 200 uA in range A and 50 uA in range B} 400 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MSP l=1.5u w=42u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 200 0 0 {name=l17 lab=vbn}
 C {lab_pin.sym} 420 170 0 0 {name=l18 lab=out_p}
 C {lab_pin.sym} 420 230 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 420 200 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MSN l=1.5u w=52.5u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MSN l=1.5u w=42u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 200 0 0 {name=l21 lab=vbn}
 C {lab_pin.sym} 620 170 0 0 {name=l22 lab=out_n}
 C {lab_pin.sym} 620 230 0 0 {name=l23 lab=vss}
