@@ -434,6 +434,53 @@ The NMOS mirror gate is the diode's own drain, which is the ibias pin. The top l
 the ibias net as the NMOS bias for the sinks' reference, the dummies' replica, the followers
 and the clock receiver.
 
+Bias current counted
+--------------------
+
+The benches used to return the 50 uA of ibias to vss, so the supply current rows left it out.
+An on-chip reference draws it from vdd, and the benches now source it from vdd. Counted, range B
+read 1.215 mA at tt against the 1.2 mA of the specification (hr_b, extracted core). We took the
+cut where current buys least: the follower sinks went from fifteen bias fingers to twelve, which
+takes the followers from 250 to 200 uA in range A and from 62.5 to 50 uA in range B. hr_b at tt
+then read 1.186 mA, and the worst conversion gain of range A (cg_a, fast_cold) moved from
+-7.5 to -7.57 dB. The gain rows need the followers only to drive 0.3 pF at the IF, and 1/gm
+rises from about 300 to 330 ohm.
+
+Extracted devices per schematic instance
+----------------------------------------
+
+layout/reduce.py used to merge every finger on the same nets into one device, so a cell side's
+12 or 17 schematic instances became one large device with one mismatch draw. The kit draws
+mismatch per instance from its area, so the merged device understated the spread of the sum.
+The fingers are now split into as many devices as the schematic has instances on those nets,
+each with its share of width and junction area, and a device the schematic does not have stops
+the build. gm_array went from 36 merged MOS devices to 249. On hr_a at tt the run took 78 s
+against 60 s, and the nominal HR3 and HR5 moved from 46.4 and 50.0 dBc to 46.0 and 49.4 dBc,
+because the kit's length-of-diffusion terms follow the finger count of each device. Grounding
+the 1565 coupling capacitors under 0.1 fF (43 fF in all) saved nothing, so the time is in the
+device models, not in the matrix.
+
+Harmonic benches at the gain benches' tolerances
+------------------------------------------------
+
+The gain benches run at trtol 14 and reltol 2e-3. We tried the same on hr_b against its own
+settings (trtol 7, reltol 1e-3), both on the extracted core. The looser run took 59 s against
+93 s at fs_hot, but the figures moved by far more than the 0.1 dB we allowed:
+
+===========  ==========================  ==========================
+Corner       HR3 / HR5, own settings     HR3 / HR5, loose
+===========  ==========================  ==========================
+tt           51.93 / 50.91               51.98 / 50.92
+fs_hot       47.38 / 47.39               47.37 / 47.24
+slow_hot     47.15 / 47.30               46.55 / 48.19
+fast_cold    56.02 / 53.72               44.21 / 45.71
+===========  ==========================  ==========================
+
+trtol 14 alone and reltol 2e-3 alone each read 47.1 dBc of HR5 at fs_hot. With a DC input the
+output between LO edges barely moves, so the step control runs on the edges, and a looser
+truncation error lets the fold-node charge at each edge come out wrong. hr_b keeps its own
+settings.
+
 Run times
 ---------
 

@@ -82,10 +82,13 @@ def test_exact_eight_step(samples_per_period):
     assert figures["idd_ma"] == pytest.approx(4.1)
 
 
-def test_analytic_sums():
-    assert abs(harmonic_sum(1)) == pytest.approx(2 * math.sqrt(2))
-    assert abs(harmonic_sum(3)) < 1e-15
-    assert abs(harmonic_sum(5)) < 1e-15
+def test_equal_weights_leave_the_analytic_harmonics():
+    # With the middle cell at 1 in place of root 2 the sum keeps its 3rd and 5th harmonics
+    weights = (1.0, 1.0, 1.0)
+    figures = measure(bench(eight_step(1200, 8, weights=weights), FIF_A, 8), FIF_A, 8)
+    assert figures["hr3_dbc"] == pytest.approx(expected_hr(3, weights=weights), abs=0.05)
+    assert figures["hr5_dbc"] == pytest.approx(expected_hr(5, weights=weights), abs=0.05)
+    assert figures["hr3_dbc"] < 30
 
 
 # Phase and weight errors

@@ -111,17 +111,41 @@ the ones an eight-step sine keeps.
 | ibias | input | 50 uA into a diode-connected NMOS |
 | out_p, out_n | output | IF output of the source followers, for a load of 0.3 pF each |
 
+### The model's pins
+
+The Verilog-A model stands for the signal path from the baseband pins to the outputs, and its
+LO inputs stand for the LO generator's output lines, not for the clock.
+
+| Model pin | IP pin or node | Note |
+|---|---|---|
+| bb_p, bb_n | bb_p, bb_n | Only the differential voltage counts, and the model draws no current. The common mode is taken to be at bb_cm |
+| lo0_p, lo0_n | LO pair 0 (quad A) | Driven by pulse sources whose edges carry the crossing times, duty and edge rate measured on the LO generator at the bench's corner |
+| lo45_p, lo45_n | LO pair 45 (quad B) | As lo0 |
+| lo90_p, lo90_n | LO pair 90 (quad C) | As lo0 |
+| out_p, out_n | out_p, out_n | Ideal voltages about a fixed common mode. The 0.3 pF load is inside the fitted output pole |
+
+clk_p, clk_n, rst_n, range_sel, ibias and bb_cm have no model pins. The range and the corner
+enter through the parameters, which each model bench fits to block runs at its own corner
+(model/run.py), and the 135 degree pair is not used, because no quad takes it in the single
+mixer.
+
 ## Running it
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice, Magic, netgen,
 KLayout, OpenVAF, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under
-`$FLOW_HOME`, make, Python 3.11 and `signoff`, the project's sign-off tool. Python packages are
-in `requirements.txt`.
+`$FLOW_HOME`, make, Python 3.11 with its venv module and `signoff`, the project's sign-off tool.
+From a fresh clone these two commands are the whole set-up, because the Makefile makes its own
+Python environment in .venv from `requirements.txt` and builds the netlists, layouts and
+extracted cells that each target needs:
 
 ```
-python3 -m venv .venv && .venv/bin/pip install -r requirements.txt && export PATH=$PWD/.venv/bin:$PATH
 make spectrum       # range A harmonic bench at typical: prints HR3 and HR5, writes build/hr_a_spectrum.png
 make check          # the tests: pytest, then the sign-off of both drawn cells and of the whole mixer
+```
+
+Longer records and the pieces on their own:
+
+```
 make model          # compiles the Verilog-A model with OpenVAF
 make logic          # the sequencer's Icarus testbench, then the stock OpenROAD flow in build/flow
 make crossings      # the benches once at crossings of process, supply, temperature and rsil
@@ -134,8 +158,8 @@ make datasheet-png  # the datasheet's curves from a run (DATASHEET_RUN, by defau
 
 `make check` ends with the verdict of `signoff run signoff/azohrmixer.toml`. Only its last line
 SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed, with
-its reason, in `signoff/pending`, which CI prints. `.ci/run` installs the Python packages and
-runs `make check`. With the model and the logic added, two runs from a fresh clone on an 8-core
+its reason, in `signoff/pending`, which CI prints. `.ci/run` checks the tools and runs the same
+two commands. With the model and the logic added, two runs from a fresh clone on an 8-core
 machine took 1344 and 1771 s of wall time and 130 and 157 CPU minutes, the second over the
 150 CPU minutes that CI allows on a 2-core machine (design notes, "Run times").
 
