@@ -29,6 +29,7 @@ xquad out_p out_n fa_p fa_n fb_p fb_n fc_p fc_n lo0_p lo0_n lo45_p lo45_n lo90_p
 set num_threads=1
 let fmeas = 100e6
 let caps = vector(8)
+let imbalance = vector(8)
 let index = 0
 foreach line lo0_p lo0_n lo45_p lo45_n lo90_p lo90_n lo135_p lo135_n
   alter v$line acmag = 1
@@ -36,12 +37,19 @@ foreach line lo0_p lo0_n lo45_p lo45_n lo90_p lo90_n lo135_p lo135_n
   let femto = -imag(i(v$line)) / (2 * pi * fmeas) * 1e15
   echo ff_$line = $&femto
   let caps[index] = femto
+  let to_p = imag(i(vout_p)) / (2 * pi * fmeas) * 1e15
+  let to_n = imag(i(vout_n)) / (2 * pi * fmeas) * 1e15
+  echo ff_out_p_$line = $&to_p
+  echo ff_out_n_$line = $&to_n
+  let imbalance[index] = abs(to_p - to_n)
   let index = index + 1
   alter v$line acmag = 0
   destroy
 end
 let spread = (vecmax(caps) - vecmin(caps)) / mean(caps) * 100
 echo spread_pct = $&spread
+let worst_imbalance = vecmax(imbalance)
+echo out_imbalance_ff = $&worst_imbalance
 
 * fold nodes, also per finger of a switch, which sets their time constants
 let fingers = vector(6)

@@ -24,14 +24,18 @@ def measure(table, fif, periods):
         raise MeasurementError(f"baseband tone is {baseband * 1e3:.3g} mV, below {MIN_BASEBAND * 1e3:g} mV")
 
     output = np.abs(spectrum(table["outp"] - table["outn"]))
+    upper, lower = output[periods + tone], output[periods - tone]
+
+    # Carrier leak against the weaker sideband, so a gain tilt cannot flatter it
     return {
-        "cg_usb_db": ratio_db(output[periods + tone], baseband),
-        "cg_lsb_db": ratio_db(output[periods - tone], baseband),
+        "cg_usb_db": ratio_db(upper, baseband),
+        "cg_lsb_db": ratio_db(lower, baseband),
+        "carrier_dbc": ratio_db(output[periods], min(upper, lower)),
     }
 
 
 def main(argv=None):
-    return run("measure.cg", "Conversion gain of each IF sideband over the baseband tone.",
+    return run("measure.cg", "Conversion gain of each IF sideband over the baseband tone, and the carrier leak.",
                "cg.txt", COLUMNS, measure, argv)
 
 

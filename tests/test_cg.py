@@ -28,12 +28,13 @@ def phases(periods=PERIODS):
     return carrier, carrier / 32
 
 
-def quadrature_mixer(upper, lower, baseband=BASEBAND, periods=PERIODS, common=0.6):
-    """Carrier times baseband in I and Q, scaled to give the requested sideband gains."""
+def quadrature_mixer(upper, lower, baseband=BASEBAND, periods=PERIODS, common=0.6, leak=0.0):
+    """Carrier times baseband in I and Q, scaled to give the requested sideband gains, plus a leak at the IF."""
     carrier, tone = phases(periods)
     in_phase = baseband * np.cos(tone)
     quadrature = baseband * np.sin(tone)
     output = (upper + lower) * in_phase * np.cos(carrier) - (upper - lower) * quadrature * np.sin(carrier)
+    output = output + leak * np.sin(carrier + 0.3)
     return {
         "time": np.arange(len(carrier)) / (SAMPLES_PER_PERIOD * FIF),
         "outp": 0.72 + output / 2,
@@ -95,6 +96,33 @@ def test_longer_window():
     assert figures["cg_lsb_db"] == pytest.approx(20 * math.log10(0.2), abs=0.01)
 
 
+# Carrier leak, against the weaker sideband (20 mV here)
+
+def test_carrier_against_weaker_sideband():
+    figures = measure(quadrature_mixer(0.3, 0.2, leak=2e-4), FIF, PERIODS)
+    assert figures["carrier_dbc"] == pytest.approx(-40.0, abs=0.01)
+
+
+def test_carrier_takes_weaker_sideband_in_either_order():
+    lower_weak = measure(quadrature_mixer(0.3, 0.2, leak=2e-4), FIF, PERIODS)
+    upper_weak = measure(quadrature_mixer(0.2, 0.3, leak=2e-4), FIF, PERIODS)
+    assert upper_weak["carrier_dbc"] == pytest.approx(lower_weak["carrier_dbc"], abs=1e-9)
+    assert upper_weak["carrier_dbc"] == pytest.approx(-40.0, abs=0.01)
+
+
+def test_doubled_carrier_reads_six_db_more():
+    single = measure(quadrature_mixer(0.3, 0.2, leak=2e-4), FIF, PERIODS)
+    double = measure(quadrature_mixer(0.3, 0.2, leak=4e-4), FIF, PERIODS)
+    assert double["carrier_dbc"] - single["carrier_dbc"] == pytest.approx(SIX_DB, abs=1e-6)
+
+
+def test_carrier_ignores_gain_and_the_tone():
+    figures = measure(quadrature_mixer(0.3, 0.2, leak=2e-4), FIF, PERIODS)
+    assert figures["cg_usb_db"] == pytest.approx(20 * math.log10(0.3), abs=0.01)
+    assert figures["cg_lsb_db"] == pytest.approx(20 * math.log10(0.2), abs=0.01)
+    assert measure(quadrature_mixer(0.3, 0.2), FIF, PERIODS)["carrier_dbc"] < -200
+
+
 # Factor and sign errors
 
 def test_doubled_output_reads_six_db_more():
@@ -143,8 +171,8 @@ def test_cli_prints_figures(tmp_path):
     result = run_cli("--fif", "367.6e6", "--periods", "32", env={"SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == ["cg_usb_db", "cg_lsb_db"]
-    values = [float(line.split(" = ")[1]) for line in lines]
+    assert [line.split(" = ")[0] for line in lines] == ["cg_usb_db", "cg_lsb_db", "carrier_dbc"]
+    values = [float(line.split(" = ")[1]) for line in lines[:2]]
     assert values == pytest.approx([20 * math.log10(0.3), 20 * math.log10(0.2)], abs=0.01)
 
 
