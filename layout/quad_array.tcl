@@ -36,8 +36,11 @@ set jog_width {fa_p 0.4 fa_n 0.9 fc_p 0.6 fc_n 0.9}
 set fold_extension {a 0 b 7 c 0}
 set bottom_strip 2.6
 
-# Other straps on Metal3
-set out_x 2.5
+# Other straps on Metal3. Each output has a strap on either side of the centre, on slot
+# boundaries, where a strap lies as near to an lo_p gate stub as to an lo_n one.
+set out_x $slot_pitch
+set out_far_x [expr {2 * $slot_pitch}]
+set out_bar_y {out_p 3.5 out_n 4.2}
 set dum_slot 1
 set strap_width 0.5
 
@@ -192,8 +195,32 @@ proc row_pattern {phase row} {
     return $pattern
 }
 
-proc level_of {net nets} {
-    return [expr {$net eq "dum" ? 0 : [lsearch $nets $net]}]
+# Output tracks swap levels where the row's active half units are split in two, so each LO
+# track runs over out_p and out_n alike
+proc level_of {net nets side} {
+    if {$net eq "dum"} {return 0}
+    if {$side eq "right"} {
+        set net [string map {out_p out_n out_n out_p} $net]
+    }
+    return [lsearch $nets $net]
+}
+
+proc active_centre {pattern} {
+    set used [lsearch -all -not $pattern d]
+    if {![llength $used]} {return 0}
+    return [expr {([slot_x [lindex $used 0]] + [slot_x [lindex $used end]]) / 2}]
+}
+
+proc strap_x {net side} {
+    global out_x out_far_x dum_x
+    switch -glob $net/$side {
+        out_p/left  {return -$out_x}
+        out_p/right {return $out_far_x}
+        out_n/left  {return -$out_far_x}
+        out_n/right {return $out_x}
+        dum/left    {return -$dum_x}
+        dum/right   {return $dum_x}
+    }
 }
 
 # Nets of a half unit: left drain, source, right drain, left gate, right gate
@@ -226,6 +253,7 @@ for {set row 0} {$row < $row_count} {incr row} {
     }
     set low_nets [linsert $low_nets end dum]
     set reach {}
+    set centre [active_centre $pattern]
 
     for {set slot 0} {$slot < $slots} {incr slot} {
         set x [slot_x $slot]
@@ -235,10 +263,14 @@ for {set row 0} {$row < $row_count} {incr row} {
 
         foreach offset [list -$finger_pitch 0 $finger_pitch] net [lrange $nets 0 2] {
             set xs [expr {$x + $offset}]
-            set ys [expr {$y + [lindex $low_y [level_of $net $low_nets]]}]
+            switch -glob $net {
+                out_* {set side [expr {$xs > $centre ? "right" : "left"}]}
+                dum   {set side [expr {$x > 0 ? "right" : "left"}]}
+                default {set side left}
+            }
+            set ys [expr {$y + [lindex $low_y [level_of $net $low_nets $side]]}]
             vline m1 $xs [expr {$y + $contact_bottom + 0.05}] [expr {$ys - 0.15}] 0.26
             via 1 $xs $ys
-            set side [expr {$kind eq "d" && $x > 0 ? "right" : "left"}]
             dict lappend reach $net/$side $xs
         }
         foreach offset [list [expr {-$finger_pitch / 2}] [expr {$finger_pitch / 2}]] net [lrange $nets 3 4] {
@@ -265,13 +297,9 @@ for {set row 0} {$row < $row_count} {incr row} {
     foreach key [dict keys $reach] {
         lassign [split $key /] net side
         set xs [dict get $reach $key]
-        switch -glob $net {
-            out_p {lappend xs -$out_x}
-            out_n {lappend xs $out_x}
-            f*    {lappend xs [dict get $riser_x $net]}
-            dum   {lappend xs [expr {$side eq "left" ? -$dum_x : $dum_x}]}
-        }
-        set ty [expr {$y + [lindex $low_y [level_of $net $low_nets]]}]
+        set strap [expr {[string match f* $net] ? [dict get $riser_x $net] : [strap_x $net $side]}]
+        lappend xs $strap
+        set ty [expr {$y + [lindex $low_y [level_of $net $low_nets $side]]}]
         set left [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
         set right [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
         if {[string match f* $net]} {
@@ -280,12 +308,7 @@ for {set row 0} {$row < $row_count} {incr row} {
             set right [expr {min($row_end - 0.5, $right + $extension)}]
         }
         hline m2 $left $right $ty $track_height
-        switch -glob $net {
-            out_p {via 2 -$out_x $ty}
-            out_n {via 2 $out_x $ty}
-            f*    {via 2 [dict get $riser_x $net] $ty}
-            dum   {via 2 [expr {$side eq "left" ? -$dum_x : $dum_x}] $ty}
-        }
+        via 2 $strap $ty
     }
 
     # LO tracks run out to their connectors, p lines to the left and n lines to the right
@@ -344,11 +367,23 @@ foreach {net pin} $fold_pin {
     pin $net m3 [expr {$pin - 0.5}] 0 [expr {$pin + 0.5}] 0.5
 }
 
-# Output and dummy straps
+# Output and dummy straps; the two straps of an output meet on a Metal2 bar above the rows
 set active_bottom [expr {[row_y 1] + [lindex $low_y end] - 0.3}]
 set dum_y [expr {$top_strip + 0.8}]
 foreach x [list -$out_x $out_x] {
     vline m3 $x $active_bottom [expr {$top_strip + 5.0}] $strap_width
+}
+set far_top [expr {$top_strip + [dict get $out_bar_y out_n] + 0.25}]
+foreach x [list -$out_far_x $out_far_x] {
+    vline m3 $x $active_bottom $far_top $strap_width
+}
+foreach net {out_p out_n} {
+    set y [expr {$top_strip + [dict get $out_bar_y $net]}]
+    set ends [list [strap_x $net left] [strap_x $net right]]
+    hline m2 [expr {[tcl::mathfunc::min {*}$ends] - 0.15}] [expr {[tcl::mathfunc::max {*}$ends] + 0.15}] $y 0.3
+    foreach x $ends {
+        via 2 $x $y
+    }
 }
 foreach x [list -$dum_x $dum_x] {
     vline m3 $x [expr {[row_y 0] + [lindex $low_y 0] - 0.3}] [expr {$dum_y + 0.15}] $strap_width
