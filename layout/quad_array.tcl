@@ -367,6 +367,24 @@ foreach {net pin} $fold_pin {
     pin $net m3 [expr {$pin - 0.5}] 0 [expr {$pin + 0.5}] 0.5
 }
 
+# Grounded Metal3 between neighbouring quads' risers, and as far outside quads A and C, from
+# above the jogs to the top strip, so each riser of a pair has the same neighbours. Without it
+# fa_n and fc_p each took about 2 fF from quad B's nearest riser, which their partners did not,
+# and quad B's commutations reached the outputs as a carrier.
+set shield_gap [expr {(([dict get $riser_x fc_p] - [dict get $riser_width c] / 2)
+                       - ([dict get $riser_x fb_n] + [dict get $riser_width b] / 2)) / 2}]
+set shields_x {}
+foreach net {fa_p fa_n fc_p fc_n} side {-1 1 -1 1} {
+    set edge [expr {[dict get $riser_x $net] + $side * [dict get $riser_width [string index $net 1]] / 2}]
+    lappend shields_x [expr {$edge + $side * $shield_gap}]
+}
+foreach x $shields_x {
+    vline m3 $x [expr {$bottom_strip - 0.3}] [expr {$top_strip + 0.2}] 0.3
+    for {set row 0} {$row <= $row_count} {incr row} {
+        via 2 $x [expr {[row_y $row] + $strip_below}]
+    }
+}
+
 # Output and dummy straps; the two straps of an output meet on a Metal2 bar above the rows
 set active_bottom [expr {[row_y 1] + [lindex $low_y end] - 0.3}]
 set dum_y [expr {$top_strip + 0.8}]
