@@ -33,7 +33,7 @@ set jog_level {fa_p 1.6 fa_n 0.6 fc_p 0.6 fc_n 1.6}
 # capacitance per finger, so recheck them after a change of rows, pitches or pins.
 set jog_extension {fa_p 0 fa_n 8.5 fc_p 2.5 fc_n 0}
 set jog_width {fa_p 0.4 fa_n 0.9 fc_p 0.6 fc_n 0.9}
-set fold_extension {a 0 b 7 c 0}
+set fold_extension {a 0 b 0 c 0}
 set bottom_strip 2.6
 
 # Other straps on Metal3. Each output has a strap on either side of the centre, on slot
@@ -371,15 +371,20 @@ foreach {net pin} $fold_pin {
 # above the jogs to the top strip, so each riser of a pair has the same neighbours. Without it
 # fa_n and fc_p each took about 2 fF from quad B's nearest riser, which their partners did not,
 # and quad B's commutations reached the outputs as a carrier.
-set shield_gap [expr {(([dict get $riser_x fc_p] - [dict get $riser_width c] / 2)
-                       - ([dict get $riser_x fb_n] + [dict get $riser_width b] / 2)) / 2}]
+# The shields sit at the least spacing from quad B's risers, as far from A and C as they can,
+# because every femtofarad they add to a fold net costs HR3.
+set shield_width 0.3
+set shield_gap [expr {([dict get $riser_x fc_p] - [dict get $riser_width c] / 2)
+                      - ([dict get $riser_x fb_n] + [dict get $riser_width b] / 2) - 0.24 - $shield_width}]
+set shield_extra {fa_p 0.15 fa_n 0 fc_p 0 fc_n 0}
 set shields_x {}
 foreach net {fa_p fa_n fc_p fc_n} side {-1 1 -1 1} {
     set edge [expr {[dict get $riser_x $net] + $side * [dict get $riser_width [string index $net 1]] / 2}]
-    lappend shields_x [expr {$edge + $side * $shield_gap}]
+    set gap [expr {$shield_gap + [dict get $shield_extra $net]}]
+    lappend shields_x [expr {$edge + $side * ($gap + $shield_width / 2)}]
 }
 foreach x $shields_x {
-    vline m3 $x [expr {$bottom_strip - 0.3}] [expr {$top_strip + 0.2}] 0.3
+    vline m3 $x [expr {$bottom_strip - 0.3}] [expr {$top_strip + 0.2}] $shield_width
     for {set row 0} {$row <= $row_count} {incr row} {
         via 2 $x [expr {[row_y $row] + $strip_below}]
     }
