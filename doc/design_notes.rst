@@ -158,8 +158,10 @@ Fold sinks at slow_hot
 ----------------------
 
 At slow_hot in range A the switch Vgs is near its largest, so the fold nodes sit lowest, and the
-sinks read -48 mV at full scale (DC) and dip further at each commutation. Three attempts were
-recorded against it, each on top of the design above:
+sinks read -48 mV at full scale (DC) and -72 mV through each commutation. At tt with the supply
+at 1.08 V they leave saturation as well: hr_a at tt and 1.08 V, with gm_array and the redrawn
+quad_array extracted, reads the sinks at -3.3 mV through the commutations (HR3 45.2 dBc). Four
+attempts were recorded against it, each on top of the design above:
 
 1. NMOS reference at lower overdrive (six fingers) and sinks of four fingers: the sinks read
    -6 mV, but HR3 at fs_hot fell to 40.7 dBc on the schematic, which leaves no room for the
@@ -169,10 +171,43 @@ recorded against it, each on top of the design above:
    ff, 1.08 V, 105 C, and HR3 at tt fell 0.7 dB.
 3. A larger tail share in range A (17.8 uA tails, so less branch current and higher fold
    nodes): the sinks read -34 mV and the input devices -22 mV at ff, 1.08 V, 105 C.
+4. Switches in isolated p-wells with their bulk on their source, and the replica switch MRS in
+   bias_ref likewise, so the switches lose their body effect and the fold nodes rise without
+   wider switches. The figures below are margin_a at full scale and hr_a, with every block
+   simulated from its schematic (``--schematic``) so that the switches' bulk could be moved,
+   against the same runs of the unchanged design. The kit's isolbox (nBuLay under an n-well
+   ring) was placed on each fold net, sized for a 2 um high p-well along that net's half units
+   at the quads' 1.54 um pitch, about 37 fF (quads A and C) and 52 fF (B) of p-well area
+   junction at zero bias.
+
+   ====================================  =========  ===============
+   Figure (range A)                      Unchanged  Isolated wells
+   ====================================  =========  ===============
+   sinks at full scale, slow_hot (mV)    -47.7      -29.5
+   switches at full scale, slow_hot      125.2      91.2
+   tails at full scale, fs_hot           27.4       10.4
+   input devices at full scale, fs_hot   33.7       8.2
+   switches at full scale, fs_hot        34.4       -4.1
+   tails, ff, 1.08 V, 105 C              19.5       -1.5
+   input devices, ff, 1.08 V, 105 C      10.8       -14.3
+   HR3 at fs_hot (dBc)                   43.1       40.0
+   ====================================  =========  ===============
+
+   The body effect grows with the source voltage, so the fold nodes rose least where they sit
+   lowest: 18 mV at slow_hot against 30 mV at fs_hot. The switches and input devices then
+   leave saturation at the fast corners before the sinks reach it at slow_hot, and the
+   p-well junctions on the fold nodes cost 3.1 dB of HR3 at fs_hot. The kit's Magic rules do
+   isolate a p-well drawn over nBuLay from the substrate, but its extraction has no isolbox
+   device, so the junction would be missing from the extracted quads and LVS against a
+   schematic holding it would fail. With the schematic already failing, the wells were not
+   drawn.
 
 The sink's Vdsat and its drain capacitance trade one for one, and the fold nodes cannot rise at
-slow_hot without falling at fs_hot, where the input devices need them low. The rows
-margin_sink_a and transient_sink_a stand open with these figures.
+slow_hot without falling at fs_hot, where the input devices and switches need them low. Any
+change that raises the fold nodes through the switch (finger width, body, current share) moves
+them at every corner alike or more at the fast ones. The rows margin_sink_a and
+transient_sink_a are therefore recorded as out of reach with these four attempts, and stand
+open in signoff/pending with their best figures.
 
 What sets the worst mismatch sample
 -----------------------------------
