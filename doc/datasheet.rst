@@ -400,8 +400,9 @@ benches, with their 100 mV input. The limit of every row is 0 mV.
 
 All rows but the last come from the benches run. The fold sinks of range A leave saturation
 at slow_hot, at full scale and in the dips at each commutation (-29.7 mV at slow_cold and
--16.4 mV at fs_hot as well). Both rows stand open in the sign-off with these figures, and the
-design notes keep the three attempts made on them ("Fold sinks at slow_hot"). HR3 and HR5 at
+-16.4 mV at fs_hot as well). Both rows are recorded as out of reach and stand open in the
+sign-off with these figures, and the design notes keep the four attempts made on them ("Fold
+sinks at slow_hot"). HR3 and HR5 at
 slow_hot still meet their limits with 3.3 and 7.5 dB to spare.
 
 Mismatch

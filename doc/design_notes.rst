@@ -255,6 +255,53 @@ pin. Its fold wire is 2.1 fF a unit, equal within 1.4%, in 162 x 224 um. quad_ar
 (spread 0.5%), against 11.8 fF on the schematic with the first estimates, and hr_a at fs_hot
 reads 42.1 dBc extracted against 42.5 dBc on the schematic.
 
+Carrier leak of the drawn quads
+-------------------------------
+
+With zero baseband nothing at the IF should reach the output, because each LO pair drives its
+lines in antiphase and a line that couples equally to out_p and out_n adds only a common mode.
+cg_a and cg_b print the output at the IF against the weaker sideband of their 100 mV tone
+(``carrier_dbc``), and the rows carrier_a and carrier_b hold it to -50 dBc. Against the
+sideband of a full-scale tone, twice as large, the same leak reads 6 dB lower.
+
+The first quad_array mirrored the upper rows by swapping both the LO pair and the output
+tracks, so every LO line stayed nearest the output of its own polarity. On the extracted quads
+lo_cap read lo0_p at 1.79 fF to out_p and 1.25 fF to out_n (2.47 and 1.69 fF for lo45_p), and
+cg_a read the carrier at -28.5 dBc at tt.
+
+The output tracks now change levels at the centre of each row's active half units (through a
+slot centre in quad B's odd rows), and each output has a Metal3 strap on either side of the
+centre, so an LO track runs over out_p and out_n for equal lengths. With the straps at
+x = 2.5 and 3.5 um the lines still differed by 0.038 fF, all in the same direction, because
+each out_p strap lay over lo_p gate stubs and each out_n strap over lo_n ones. The straps now
+sit on slot boundaries, halfway between an lo_n stub and the next lo_p stub, and lo_cap reads
+at most 0.0016 fF of difference at the five corners (row lo_out_imbalance, at most 0.01 fF).
+
+That left -53.3 dBc at tt and -50.2 dBc at slow_hot in cg_a. The same bench at slow_hot read
+-77.3 dBc with every block from its schematic and -53.4 dBc with only the quads extracted, so
+the rest came from the quads' layout. Quad B's wide fold risers stood next to fa_n and fc_p and
+coupled 2.2 fF into each, while fa_p and fc_n had no such neighbour. Quad B's fold nodes dip at
+each of its commutations, and quad A carries a dip on fa_n to out_n in one half of its LO
+period and to out_p in the other, so the dips became a carrier. Grounded Metal3 shields now
+stand beside quad B's risers and, at the same spacing, outside fa_p and fc_n, so both risers of
+a pair have the same neighbours, and quad B's track padding was dropped to keep the fold
+capacitance per unit equal. Figures are from the extracted quads and gm_array unless noted.
+
+===================================  ==========  ===========  ===========
+Drawing                              cg_a tt     cg_a         HR3 hr_a
+                                     (dBc)       slow_hot     fs_hot (dBc)
+===================================  ==========  ===========  ===========
+first drawing                        -28.5                    41.8
+output tracks crossed                -53.3       -50.2
+shields centred between risers       -60.7       -59.6        41.2
+shields beside quad B's risers       -61.0       -59.7        41.3
+===================================  ==========  ===========  ===========
+
+The shields cost HR3 through the fold capacitance they add (core_cap reads 12.0 fF a unit
+against 11.8 fF before, spread 0.8%). Most of the remaining carrier comes from gm_array's
+layout: with the centred shields and gm_array from its schematic, cg_a read -67.4 dBc at
+slow_hot.
+
 Extracted netlists and the solver
 ---------------------------------
 

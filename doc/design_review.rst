@@ -96,7 +96,8 @@ notes. The drawn gm_array and quad_array are simulated extracted in every bench.
        nodes dip about 55 mV at each commutation.
      - serious
      - Margins of every device kind became rows. The sinks could not be given the room without
-       losing HR3 to fold capacitance, so their rows stand open with three recorded attempts.
+       losing HR3 to fold capacitance, so their rows stand open, out of reach after four recorded
+       attempts.
      - Run: margin_sink_a and margin_sink_b (DC, full scale), transient_sink_a and
        transient_sink_b (harmonic benches, with the dips).
    * - 12

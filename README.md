@@ -69,9 +69,11 @@ slow_cold, slow_hot, fast_cold, fs_hot), and the corner is given.
 | Detailed routing violations | 0 | 0 | | logic_flow |
 
 The fold sinks of range A leave saturation at slow_hot, both at full scale and in the dips at
-each commutation with the benches' 100 mV. Three attempts to make room for them cost HR3 or the
-input devices' room at fs_hot (design notes, "Fold sinks at slow_hot"), so both rows stand
-open in `signoff/pending` with these figures. The stretch row of HR3 at least 50 dBc over
+each commutation with the benches' 100 mV, and through the commutations at tt as well when the
+supply is 1.08 V (-3.3 mV). Four attempts to make room for them, the last with the switches in
+isolated p-wells, cost HR3 or the room of the input devices or switches at fs_hot (design notes,
+"Fold sinks at slow_hot"), so both rows are recorded as out of reach and stand open in
+`signoff/pending` with these figures. The stretch row of HR3 at least 50 dBc over
 mismatch is missed (37.7 dBc in range A, 39.1 dBc in range B).
 
 The IM3, compression and model rows come from the Verilog-A model (model/hrmixer.va), which each
@@ -85,8 +87,16 @@ over the corners, and the curves.
 Both drawn cells are clean in DRC and LVS (`signoff run signoff/gm_array.toml` and
 `signoff/quad_array.toml`). gm_array is 162 x 224 um, and its cells' DC transconductance ratios
 on the extracted netlist read within 1e-7 % of 17/12 and 1 (the capacitance-only extraction
-leaves out the metal between strips). quad_array is 55 x 59 um, and its eight LO lines'
-capacitance spreads by at most 0.84% (slow_hot).
+leaves out the metal between strips). quad_array is 55 x 59 um, its eight LO lines'
+capacitance spreads by at most 1.0% (slow_hot), and no line's capacitance to out_p and to out_n
+differs by more than 0.0016 fF, so the LO does not leak to the IF through the drawing.
+
+The carrier rows carrier_a and carrier_b (output at the IF against the weaker sideband of the
+gain benches' tone, at most -50 dBc) and the quads' row lo_out_imbalance came after the CI run
+above. Single runs on the redrawn quads read -61.0 dBc at tt and -59.7 dBc at slow_hot in
+range A, and -81.4 dBc at tt in range B; the first drawing read -28.5 dBc at tt. HR3 at fs_hot
+reads 41.3 dBc on the redrawn quads against 41.8 dBc in the table (design notes, "Carrier leak
+of the drawn quads").
 
 | gm_array | quad_array |
 |---|---|
