@@ -1,4 +1,4 @@
-LO line capacitance of the switching quads, every line off, fold nodes and outputs held
+LO line capacitance of the switching quads and its balance between the outputs, every line off
 
 * fold nodes and outputs at about their operating levels
 vsup vdd 0 {vdd}
@@ -37,6 +37,8 @@ foreach line lo0_p lo0_n lo45_p lo45_n lo90_p lo90_n lo135_p lo135_n
   let femto = -imag(i(v$line)) / (2 * pi * fmeas) * 1e15
   echo ff_$line = $&femto
   let caps[index] = femto
+
+  * coupling to each output; a difference leaks the LO to the IF
   let to_p = imag(i(vout_p)) / (2 * pi * fmeas) * 1e15
   let to_n = imag(i(vout_n)) / (2 * pi * fmeas) * 1e15
   echo ff_out_p_$line = $&to_p
