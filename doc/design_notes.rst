@@ -184,6 +184,7 @@ attempts were recorded against it, each on top of the design above:
    Figure (range A)                      Unchanged  Isolated wells
    ====================================  =========  ===============
    sinks at full scale, slow_hot (mV)    -47.7      -29.5
+   sinks in the dips, slow_hot (hr_a)    -59.8      -37.4
    switches at full scale, slow_hot      125.2      91.2
    tails at full scale, fs_hot           27.4       10.4
    input devices at full scale, fs_hot   33.7       8.2
@@ -299,8 +300,8 @@ shields beside quad B's risers       -61.0       -59.7        41.3
 
 The shields cost HR3 through the fold capacitance they add (core_cap reads 12.0 fF a unit
 against 11.8 fF before, spread 0.8%). Most of the remaining carrier comes from gm_array's
-layout: with the centred shields and gm_array from its schematic, cg_a read -67.4 dBc at
-slow_hot.
+layout: with the final quads extracted and gm_array from its schematic, cg_a reads -71.5 dBc at
+slow_hot (-67.4 dBc with the centred shields).
 
 Extracted netlists and the solver
 ---------------------------------
