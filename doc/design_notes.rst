@@ -284,24 +284,29 @@ the rest came from the quads' layout. Quad B's wide fold risers stood next to fa
 coupled 2.2 fF into each, while fa_p and fc_n had no such neighbour. Quad B's fold nodes dip at
 each of its commutations, and quad A carries a dip on fa_n to out_n in one half of its LO
 period and to out_p in the other, so the dips became a carrier. Grounded Metal3 shields now
-stand beside quad B's risers and, at the same spacing, outside fa_p and fc_n, so both risers of
-a pair have the same neighbours, and quad B's track padding was dropped to keep the fold
-capacitance per unit equal. Figures are from the extracted quads and gm_array unless noted.
+stand beside quad B's risers and, at about the same spacing, outside fa_p and fc_n, so both
+risers of a pair have the same neighbours. Quad B's track padding was dropped to keep the fold
+capacitance per unit equal, and fa_p's shield stands 0.15 um farther out, which evens fa_p and
+fa_n with gm_array included. Figures are from the extracted quads and gm_array unless noted.
 
 ===================================  ==========  ===========  ===========
 Drawing                              cg_a tt     cg_a         HR3 hr_a
                                      (dBc)       slow_hot     fs_hot (dBc)
 ===================================  ==========  ===========  ===========
-first drawing                        -28.5                    41.8
+first drawing                        -28.5                    41.8 (CI)
 output tracks crossed                -53.3       -50.2
 shields centred between risers       -60.7       -59.6        41.2
 shields beside quad B's risers       -61.0       -59.7        41.3
 ===================================  ==========  ===========  ===========
 
-The shields cost HR3 through the fold capacitance they add (core_cap reads 12.0 fF a unit
-against 11.8 fF before, spread 0.8%). Most of the remaining carrier comes from gm_array's
-layout: with the final quads extracted and gm_array from its schematic, cg_a reads -71.5 dBc at
-slow_hot (-67.4 dBc with the centred shields).
+On the final drawing cg_a reads -61.0, -59.7, -59.3, -66.4 and -58.8 dBc at tt, slow_hot,
+slow_cold, fast_cold and fs_hot, and cg_b -81.4, -73.4, -81.4, -80.9 and -76.5 dBc, with
+gains of at least -7.5 dB (cg_a, fast_cold).
+
+The shields cost HR3 through the fold capacitance they add (core_cap reads 12.0 fF a unit at
+tt against 11.8 fF before, with a spread of at most 1.0% over the corners). Most of the
+remaining carrier comes from gm_array's layout: with the final quads extracted and gm_array
+from its schematic, cg_a reads -71.5 dBc at slow_hot (-67.4 dBc with the centred shields).
 
 Extracted netlists and the solver
 ---------------------------------

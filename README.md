@@ -93,8 +93,9 @@ differs by more than 0.0016 fF, so the LO does not leak to the IF through the dr
 
 The carrier rows carrier_a and carrier_b (output at the IF against the weaker sideband of the
 gain benches' tone, at most -50 dBc) and the quads' row lo_out_imbalance came after the CI run
-above. Single runs on the redrawn quads read -61.0 dBc at tt and -59.7 dBc at slow_hot in
-range A, and -81.4 dBc at tt in range B; the first drawing read -28.5 dBc at tt. HR3 at fs_hot
+above. Single runs of cg_a and cg_b on the redrawn quads read at worst -58.8 dBc (range A,
+fs_hot) and -73.4 dBc (range B, slow_hot) over the five corners, against -28.5 dBc at tt for
+the first drawing. HR3 at fs_hot
 reads 41.3 dBc on the redrawn quads against 41.8 dBc in the table (design notes, "Carrier leak
 of the drawn quads").
 
