@@ -29,8 +29,9 @@ set riser_x {fa_p -8 fa_n -7 fb_p -5 fb_n 5 fc_p 7 fc_n 8}
 set jog_level {fa_p 1.6 fa_n 0.6 fc_p 0.6 fc_n 1.6}
 
 # Padding, so each fold net carries wire in proportion to its units: jogs run on past their pins,
-# and quad B's tracks run on over its dummies. The values were set from the extracted netlist's
-# capacitance per finger, so recheck them after a change of rows, pitches or pins.
+# and a quad's tracks may run on over its dummies (none since the fold shields gave quad B its
+# share). The values were set from core_cap on the extracted core, so recheck them after a
+# change of rows, pitches, pins or shields.
 set jog_extension {fa_p 0 fa_n 8.5 fc_p 2.5 fc_n 0}
 set jog_width {fa_p 0.4 fa_n 0.9 fc_p 0.6 fc_n 0.9}
 set fold_extension {a 0 b 0 c 0}
@@ -367,12 +368,11 @@ foreach {net pin} $fold_pin {
     pin $net m3 [expr {$pin - 0.5}] 0 [expr {$pin + 0.5}] 0.5
 }
 
-# Grounded Metal3 between neighbouring quads' risers, and as far outside quads A and C, from
-# above the jogs to the top strip, so each riser of a pair has the same neighbours. Without it
-# fa_n and fc_p each took about 2 fF from quad B's nearest riser, which their partners did not,
-# and quad B's commutations reached the outputs as a carrier.
-# The shields sit at the least spacing from quad B's risers, as far from A and C as they can,
-# because every femtofarad they add to a fold net costs HR3.
+# Fold shields: grounded Metal3 between neighbouring quads' risers and outside quads A and C,
+# so both risers of a pair have the same neighbours. Without them fa_n and fc_p each took about
+# 2 fF from quad B's nearest riser, and quad B's commutations reached the outputs as a carrier.
+# They keep the least spacing from quad B's wide risers, because every femtofarad they add to
+# A and C costs HR3, and fa_p's stands a little farther out to even fa_p and fa_n with gm_array.
 set shield_width 0.3
 set shield_gap [expr {([dict get $riser_x fc_p] - [dict get $riser_width c] / 2)
                       - ([dict get $riser_x fb_n] + [dict get $riser_width b] / 2) - 0.24 - $shield_width}]
