@@ -301,7 +301,9 @@ shields beside quad B's risers       -61.0       -59.7        41.3
 
 On the final drawing cg_a reads -61.0, -59.7, -59.3, -66.4 and -58.8 dBc at tt, slow_hot,
 slow_cold, fast_cold and fs_hot, and cg_b -81.4, -73.4, -81.4, -80.9 and -76.5 dBc, with
-gains of at least -7.5 dB (cg_a, fast_cold).
+gains of at least -7.5 dB (cg_a, fast_cold). hr_b at fs_hot reads HR3 of 46.9 dBc against
+47.4 dBc on the first drawing, hr_a at slow_hot 42.8 dBc, and lo_a at fs_hot at most 0.07 ps of
+spacing error.
 
 The shields cost HR3 through the fold capacitance they add (core_cap reads 12.0 fF a unit at
 tt against 11.8 fF before, with a spread of at most 1.0% over the corners). Most of the

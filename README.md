@@ -95,9 +95,9 @@ The carrier rows carrier_a and carrier_b (output at the IF against the weaker si
 gain benches' tone, at most -50 dBc) and the quads' row lo_out_imbalance came after the CI run
 above. Single runs of cg_a and cg_b on the redrawn quads read at worst -58.8 dBc (range A,
 fs_hot) and -73.4 dBc (range B, slow_hot) over the five corners, against -28.5 dBc at tt for
-the first drawing. HR3 at fs_hot
-reads 41.3 dBc on the redrawn quads against 41.8 dBc in the table (design notes, "Carrier leak
-of the drawn quads").
+the first drawing. The fold shields that this took cost some HR3: on the redrawn quads hr_a
+reads 41.3 dBc at fs_hot and hr_b 46.9 dBc, against 41.8 and 47.4 dBc in the table (design
+notes, "Carrier leak of the drawn quads").
 
 | gm_array | quad_array |
 |---|---|
