@@ -158,8 +158,10 @@ Fold sinks at slow_hot
 ----------------------
 
 At slow_hot in range A the switch Vgs is near its largest, so the fold nodes sit lowest, and the
-sinks read -48 mV at full scale (DC) and dip further at each commutation. Three attempts were
-recorded against it, each on top of the design above:
+sinks read -48 mV at full scale (DC) and -72 mV through each commutation. At tt with the supply
+at 1.08 V they leave saturation as well: hr_a at tt and 1.08 V, with gm_array and the redrawn
+quad_array extracted, reads the sinks at -3.3 mV through the commutations (HR3 45.2 dBc). Four
+attempts were recorded against it, each on top of the design above:
 
 1. NMOS reference at lower overdrive (six fingers) and sinks of four fingers: the sinks read
    -6 mV, but HR3 at fs_hot fell to 40.7 dBc on the schematic, which leaves no room for the
@@ -169,10 +171,44 @@ recorded against it, each on top of the design above:
    ff, 1.08 V, 105 C, and HR3 at tt fell 0.7 dB.
 3. A larger tail share in range A (17.8 uA tails, so less branch current and higher fold
    nodes): the sinks read -34 mV and the input devices -22 mV at ff, 1.08 V, 105 C.
+4. Switches in isolated p-wells with their bulk on their source, and the replica switch MRS in
+   bias_ref likewise, so the switches lose their body effect and the fold nodes rise without
+   wider switches. The figures below are margin_a at full scale and hr_a, with every block
+   simulated from its schematic (``--schematic``) so that the switches' bulk could be moved,
+   against the same runs of the unchanged design. The kit's isolbox (nBuLay under an n-well
+   ring) was placed on each fold net, sized for a 2 um high p-well along that net's half units
+   at the quads' 1.54 um pitch, about 37 fF (quads A and C) and 52 fF (B) of p-well area
+   junction at zero bias.
+
+   ====================================  =========  ===============
+   Figure (range A)                      Unchanged  Isolated wells
+   ====================================  =========  ===============
+   sinks at full scale, slow_hot (mV)    -47.7      -29.5
+   sinks in the dips, slow_hot (hr_a)    -59.8      -37.4
+   switches at full scale, slow_hot      125.2      91.2
+   tails at full scale, fs_hot           27.4       10.4
+   input devices at full scale, fs_hot   33.7       8.2
+   switches at full scale, fs_hot        34.4       -4.1
+   tails, ff, 1.08 V, 105 C              19.5       -1.5
+   input devices, ff, 1.08 V, 105 C      10.8       -14.3
+   HR3 at fs_hot (dBc)                   43.1       40.0
+   ====================================  =========  ===============
+
+   The body effect grows with the source voltage, so the fold nodes rose least where they sit
+   lowest: 18 mV at slow_hot against 30 mV at fs_hot. The switches and input devices then
+   leave saturation at the fast corners before the sinks reach it at slow_hot, and the
+   p-well junctions on the fold nodes cost 3.1 dB of HR3 at fs_hot. The kit's Magic rules do
+   isolate a p-well drawn over nBuLay from the substrate, but its extraction has no isolbox
+   device, so the junction would be missing from the extracted quads and LVS against a
+   schematic holding it would fail. With the schematic already failing, the wells were not
+   drawn.
 
 The sink's Vdsat and its drain capacitance trade one for one, and the fold nodes cannot rise at
-slow_hot without falling at fs_hot, where the input devices need them low. The rows
-margin_sink_a and transient_sink_a stand open with these figures.
+slow_hot without falling at fs_hot, where the input devices and switches need them low. Any
+change that raises the fold nodes through the switch (finger width, body, current share) moves
+them at every corner alike or more at the fast ones. The rows margin_sink_a and
+transient_sink_a are therefore recorded as out of reach with these four attempts, and stand
+open in signoff/pending with their best figures.
 
 What sets the worst mismatch sample
 -----------------------------------
@@ -219,6 +255,60 @@ pin. Its fold wire is 2.1 fF a unit, equal within 1.4%, in 162 x 224 um. quad_ar
 2.0 fF a finger. On the extracted core, core_cap reads 14.1 fF a unit on every fold net
 (spread 0.5%), against 11.8 fF on the schematic with the first estimates, and hr_a at fs_hot
 reads 42.1 dBc extracted against 42.5 dBc on the schematic.
+
+Carrier leak of the drawn quads
+-------------------------------
+
+With zero baseband nothing at the IF should reach the output, because each LO pair drives its
+lines in antiphase and a line that couples equally to out_p and out_n adds only a common mode.
+cg_a and cg_b print the output at the IF against the weaker sideband of their 100 mV tone
+(``carrier_dbc``), and the rows carrier_a and carrier_b hold it to -50 dBc. Against the
+sideband of a full-scale tone, twice as large, the same leak reads 6 dB lower.
+
+The first quad_array mirrored the upper rows by swapping both the LO pair and the output
+tracks, so every LO line stayed nearest the output of its own polarity. On the extracted quads
+lo_cap read lo0_p at 1.79 fF to out_p and 1.25 fF to out_n (2.47 and 1.69 fF for lo45_p), and
+cg_a read the carrier at -28.5 dBc at tt.
+
+The output tracks now change levels at the centre of each row's active half units (through a
+slot centre in quad B's odd rows), and each output has a Metal3 strap on either side of the
+centre, so an LO track runs over out_p and out_n for equal lengths. With the straps at
+x = 2.5 and 3.5 um the lines still differed by 0.038 fF, all in the same direction, because
+each out_p strap lay over lo_p gate stubs and each out_n strap over lo_n ones. The straps now
+sit on slot boundaries, halfway between an lo_n stub and the next lo_p stub, and lo_cap reads
+at most 0.0016 fF of difference at the five corners (row lo_out_imbalance, at most 0.01 fF).
+
+That left -53.3 dBc at tt and -50.2 dBc at slow_hot in cg_a. The same bench at slow_hot read
+-77.3 dBc with every block from its schematic and -53.4 dBc with only the quads extracted, so
+the rest came from the quads' layout. Quad B's wide fold risers stood next to fa_n and fc_p and
+coupled 2.2 fF into each, while fa_p and fc_n had no such neighbour. Quad B's fold nodes dip at
+each of its commutations, and quad A carries a dip on fa_n to out_n in one half of its LO
+period and to out_p in the other, so the dips became a carrier. Grounded Metal3 shields now
+stand beside quad B's risers and, at about the same spacing, outside fa_p and fc_n, so both
+risers of a pair have the same neighbours. Quad B's track padding was dropped to keep the fold
+capacitance per unit equal, and fa_p's shield stands 0.15 um farther out, which evens fa_p and
+fa_n with gm_array included. Figures are from the extracted quads and gm_array unless noted.
+
+===================================  ==========  ===========  ===========
+Drawing                              cg_a tt     cg_a         HR3 hr_a
+                                     (dBc)       slow_hot     fs_hot (dBc)
+===================================  ==========  ===========  ===========
+first drawing                        -28.5                    41.8 (CI)
+output tracks crossed                -53.3       -50.2
+shields centred between risers       -60.7       -59.6        41.2
+shields beside quad B's risers       -61.0       -59.7        41.3
+===================================  ==========  ===========  ===========
+
+On the final drawing cg_a reads -61.0, -59.7, -59.3, -66.4 and -58.8 dBc at tt, slow_hot,
+slow_cold, fast_cold and fs_hot, and cg_b -81.4, -73.4, -81.4, -80.9 and -76.5 dBc, with
+gains of at least -7.5 dB (cg_a, fast_cold). hr_b at fs_hot reads HR3 of 46.9 dBc against
+47.4 dBc on the first drawing, hr_a at slow_hot 42.8 dBc, and lo_a at fs_hot at most 0.07 ps of
+spacing error.
+
+The shields cost HR3 through the fold capacitance they add (core_cap reads 12.0 fF a unit at
+tt against 11.8 fF before, with a spread of at most 1.0% over the corners). Most of the
+remaining carrier comes from gm_array's layout: with the final quads extracted and gm_array
+from its schematic, cg_a reads -71.5 dBc at slow_hot (-67.4 dBc with the centred shields).
 
 Extracted netlists and the solver
 ---------------------------------
