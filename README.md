@@ -69,9 +69,11 @@ slow_cold, slow_hot, fast_cold, fs_hot), and the corner is given.
 | Detailed routing violations | 0 | 0 | | logic_flow |
 
 The fold sinks of range A leave saturation at slow_hot, both at full scale and in the dips at
-each commutation with the benches' 100 mV. Three attempts to make room for them cost HR3 or the
-input devices' room at fs_hot (design notes, "Fold sinks at slow_hot"), so both rows stand
-open in `signoff/pending` with these figures. The stretch row of HR3 at least 50 dBc over
+each commutation with the benches' 100 mV, and through the commutations at tt as well when the
+supply is 1.08 V (-3.3 mV). Four attempts to make room for them, the last with the switches in
+isolated p-wells, cost HR3 or the room of the input devices or switches at fs_hot (design notes,
+"Fold sinks at slow_hot"), so both rows are recorded as out of reach and stand open in
+`signoff/pending` with these figures. The stretch row of HR3 at least 50 dBc over
 mismatch is missed (37.7 dBc in range A, 39.1 dBc in range B).
 
 The IM3, compression and model rows come from the Verilog-A model (model/hrmixer.va), which each
@@ -85,8 +87,17 @@ over the corners, and the curves.
 Both drawn cells are clean in DRC and LVS (`signoff run signoff/gm_array.toml` and
 `signoff/quad_array.toml`). gm_array is 162 x 224 um, and its cells' DC transconductance ratios
 on the extracted netlist read within 1e-7 % of 17/12 and 1 (the capacitance-only extraction
-leaves out the metal between strips). quad_array is 55 x 59 um, and its eight LO lines'
-capacitance spreads by at most 0.84% (slow_hot).
+leaves out the metal between strips). quad_array is 55 x 59 um, its eight LO lines'
+capacitance spreads by at most 1.0% (slow_hot), and no line's capacitance to out_p and to out_n
+differs by more than 0.0016 fF, so the LO does not leak to the IF through the drawing.
+
+The carrier rows carrier_a and carrier_b (output at the IF against the weaker sideband of the
+gain benches' tone, at most -50 dBc) and the quads' row lo_out_imbalance came after the CI run
+above. Single runs of cg_a and cg_b on the redrawn quads read at worst -58.8 dBc (range A,
+fs_hot) and -73.4 dBc (range B, slow_hot) over the five corners, against -28.5 dBc at tt for
+the first drawing. The fold shields that this took cost some HR3: on the redrawn quads hr_a
+reads 41.3 dBc at fs_hot and hr_b 46.9 dBc, against 41.8 and 47.4 dBc in the table (design
+notes, "Carrier leak of the drawn quads").
 
 | gm_array | quad_array |
 |---|---|
@@ -111,17 +122,41 @@ the ones an eight-step sine keeps.
 | ibias | input | 50 uA into a diode-connected NMOS |
 | out_p, out_n | output | IF output of the source followers, for a load of 0.3 pF each |
 
+### The model's pins
+
+The Verilog-A model stands for the signal path from the baseband pins to the outputs, and its
+LO inputs stand for the LO generator's output lines, not for the clock.
+
+| Model pin | IP pin or node | Note |
+|---|---|---|
+| bb_p, bb_n | bb_p, bb_n | Only the differential voltage counts, and the model draws no current. The common mode is taken to be at bb_cm |
+| lo0_p, lo0_n | LO pair 0 (quad A) | Driven by pulse sources whose edges carry the crossing times, duty and edge rate measured on the LO generator at the bench's corner |
+| lo45_p, lo45_n | LO pair 45 (quad B) | As lo0 |
+| lo90_p, lo90_n | LO pair 90 (quad C) | As lo0 |
+| out_p, out_n | out_p, out_n | Ideal voltages about a fixed common mode. The 0.3 pF load is inside the fitted output pole |
+
+clk_p, clk_n, rst_n, range_sel, ibias and bb_cm have no model pins. The range and the corner
+enter through the parameters, which each model bench fits to block runs at its own corner
+(model/run.py), and the 135 degree pair is not used, because no quad takes it in the single
+mixer.
+
 ## Running it
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice, Magic, netgen,
 KLayout, OpenVAF, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under
-`$FLOW_HOME`, make, Python 3.11 and `signoff`, the project's sign-off tool. Python packages are
-in `requirements.txt`.
+`$FLOW_HOME`, make, Python 3.11 with its venv module and `signoff`, the project's sign-off tool.
+From a fresh clone these two commands are the whole set-up, because the Makefile makes its own
+Python environment in .venv from `requirements.txt` and builds the netlists, layouts and
+extracted cells that each target needs:
 
 ```
-python3 -m venv .venv && .venv/bin/pip install -r requirements.txt && export PATH=$PWD/.venv/bin:$PATH
 make spectrum       # range A harmonic bench at typical: prints HR3 and HR5, writes build/hr_a_spectrum.png
 make check          # the tests: pytest, then the sign-off of both drawn cells and of the whole mixer
+```
+
+Longer records and the pieces on their own:
+
+```
 make model          # compiles the Verilog-A model with OpenVAF
 make logic          # the sequencer's Icarus testbench, then the stock OpenROAD flow in build/flow
 make crossings      # the benches once at crossings of process, supply, temperature and rsil
@@ -134,8 +169,8 @@ make datasheet-png  # the datasheet's curves from a run (DATASHEET_RUN, by defau
 
 `make check` ends with the verdict of `signoff run signoff/azohrmixer.toml`. Only its last line
 SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed, with
-its reason, in `signoff/pending`, which CI prints. `.ci/run` installs the Python packages and
-runs `make check`. With the model and the logic added, two runs from a fresh clone on an 8-core
+its reason, in `signoff/pending`, which CI prints. `.ci/run` checks the tools and runs the same
+two commands. With the model and the logic added, two runs from a fresh clone on an 8-core
 machine took 1344 and 1771 s of wall time and 130 and 157 CPU minutes, the second over the
 150 CPU minutes that CI allows on a 2-core machine (design notes, "Run times").
 
