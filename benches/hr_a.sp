@@ -15,12 +15,12 @@ vbn cm bbn_s pwl(0 0 {trel+2*tif} 0 {trel+3*tif} {vin/2})
 .control
 set num_threads=1
 * 4 IF periods from 4 IF periods on, 256 samples a period; the times are literal
-* because $& substitution keeps only six digits. Off 50% duty the window opens 17 IF periods
-* in instead, because the duty corrector may take 64 clock periods from its preset to settle.
+* because $& substitution keeps only six digits. Off 50% duty the window opens 10 IF periods
+* in instead, because the duty corrector may take 40 clock periods from its preset to settle.
 if abs(duty - 0.5) < 1e-6
   tran 1.0626360174102286e-11 2.176278563656148e-08 1.088139281828074e-08 1.0626360174102286e-11
 else
-  tran 1.0626360174102286e-11 5.712731229597389e-08 4.624591947769315e-08 1.0626360174102286e-11
+  tran 1.0626360174102286e-11 3.808487486398259e-08 2.7203482045701848e-08 1.0626360174102286e-11
 end
 .include $ROOT/benches/headroom.control
 .endc

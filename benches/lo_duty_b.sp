@@ -5,7 +5,7 @@ lo_duty_b: duty corrector steps, LO generator on the quads, range B clock of 200
 
 * clock duty 49% from the reset release, 51% from nseg periods later and 49% again after 2 nseg.
 * Each segment is a counted pulse train, and the trains are in series.
-.param nseg = 64
+.param nseg = 40
 .param dlow = 0.49
 .param dhigh = 0.51
 .param tstart = {tclk/2}

@@ -4,7 +4,7 @@ lo_offset_a: duty corrector settled at 50% duty, LO generator on the quads, rang
 .include $ROOT/benches/lo_fixture.spice
 
 * 50% clock from half a period in, reset released 1.75 periods later
-.param nseg = 40
+.param nseg = 32
 .param tstart = {tclk/2}
 .param trel = {tstart + 1.75*tclk}
 vcp clkp_s 0 pulse(0 {vdd} {tstart} {tedge} {tedge} {tclk/2-tedge} {tclk})
