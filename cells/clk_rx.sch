@@ -244,13 +244,13 @@ C {lab_pin.sym} 320 5730 0 0 {name=l146 lab=rt}
 C {lab_pin.sym} 320 5790 0 0 {name=l147 lab=vss}
 C {lab_pin.sym} 320 5760 0 0 {name=l148 lab=vss}
 T {switches MT2 in with range_sel} 460 5750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 5920 0 0 {name=MA l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 5920 0 0 {name=MA l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 5920 0 1 {name=l149 lab=vc}
 C {lab_pin.sym} 320 5890 0 0 {name=l150 lab=vp1}
 C {lab_pin.sym} 320 5950 0 0 {name=l151 lab=st}
 C {lab_pin.sym} 320 5920 0 0 {name=l152 lab=vss}
 T {steering device: vc above dm moves current to the ckn-clocked edges, which then come earlier} 460 5910 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 6080 0 0 {name=MB l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 6080 0 0 {name=MB l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 6080 0 1 {name=l153 lab=dm}
 C {lab_pin.sym} 320 6050 0 0 {name=l154 lab=vp0}
 C {lab_pin.sym} 320 6110 0 0 {name=l155 lab=st}
@@ -292,11 +292,11 @@ C {lab_pin.sym} 320 7010 0 0 {name=l178 lab=vn0}
 C {lab_pin.sym} 320 7070 0 0 {name=l179 lab=vss}
 C {lab_pin.sym} 320 7040 0 0 {name=l180 lab=vss}
 T {diode that sets vn0 for MD6 and MD9} 460 7030 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 7200 0 0 {name=CN1 model=cap_cmim w=8e-12 l=8e-12 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 7200 0 0 {name=CN1 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 7170 0 0 {name=l181 lab=vn1}
 C {lab_pin.sym} 300 7230 0 0 {name=l182 lab=vss}
 T {holds vn1 against the kick of the starved devices' gate capacitance and filters the pump ripple} 460 7190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 7360 0 0 {name=CN0 model=cap_cmim w=8e-12 l=8e-12 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 7360 0 0 {name=CN0 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 7330 0 0 {name=l183 lab=vn0}
 C {lab_pin.sym} 300 7390 0 0 {name=l184 lab=vss}
 T {twin of CN1} 460 7350 0 0 0.2 0.2 {}
@@ -576,13 +576,13 @@ C {lab_pin.sym} 320 14690 0 0 {name=l366 lab=xc2}
 C {lab_pin.sym} 320 14750 0 0 {name=l367 lab=ot}
 C {lab_pin.sym} 320 14720 0 0 {name=l368 lab=vss}
 T {pump: the tail out of vc while sb is high} 460 14710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 14880 0 0 {name=MO3 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 14880 0 0 {name=MO3 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 14880 0 1 {name=l369 lab=dm}
 C {lab_pin.sym} 320 14850 0 0 {name=l370 lab=vdd}
 C {lab_pin.sym} 320 14910 0 0 {name=l371 lab=dm}
 C {lab_pin.sym} 320 14880 0 0 {name=l372 lab=vdd}
 T {mirror diode} 460 14870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 15040 0 0 {name=MO4 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 15040 0 0 {name=MO4 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 15040 0 1 {name=l373 lab=dm}
 C {lab_pin.sym} 320 15010 0 0 {name=l374 lab=vdd}
 C {lab_pin.sym} 320 15070 0 0 {name=l375 lab=vc}
@@ -630,7 +630,7 @@ C {lab_pin.sym} 320 16130 0 0 {name=l402 lab=vc}
 C {lab_pin.sym} 320 16190 0 0 {name=l403 lab=vss}
 C {lab_pin.sym} 320 16160 0 0 {name=l404 lab=vss}
 T {twin of MO6 on vc, so the two cancel} 460 16150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 16320 0 0 {name=CI model=cap_cmim w=4e-12 l=4e-12 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 16320 0 0 {name=CI model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 16290 0 0 {name=l405 lab=vc}
 C {lab_pin.sym} 300 16350 0 0 {name=l406 lab=vss}
 T {integrator capacitor} 460 16310 0 0 0.2 0.2 {}
