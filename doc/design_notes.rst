@@ -412,9 +412,107 @@ Duty corrector
 The counter clocks flip-flops 0 and 2 on ckp and 1 and 3 on ckn, so a differential duty error d
 (a fraction of the clock period) moves the 45 and 135 degree pairs by d x 90 degrees, and the
 0.2 degree allocation leaves 50 +- 0.22%. clk_rx is to correct the duty of its own outputs.
-The receiver in the design has no corrector yet: the one described here met its rows in range
-A at tt and fs_hot, but it broke the LO benches, so it was taken out again and the duty rows
-stand open. Its schematic is in the history of this branch.
+The receiver in the design has no corrector yet. Two have been tried. Both met their rows in
+range A at tt and fs_hot and failed elsewhere, so each was taken out again and the duty rows
+stand open. Their schematics are in the history of this branch.
+
+Second attempt
+~~~~~~~~~~~~~~
+
+The second corrector sensed the pair spacing from the counter's own outputs and moved the
+edges of the ckn-clocked flip-flops against those of the ckp-clocked ones with a bounded
+current. Two complex gates read the eight q and qb lines. s is high from each toggle of a
+ckp-clocked flip-flop to the next toggle of a ckn-clocked one (0 to 45, 90 to 135 degrees and
+so on), and sb is high in the other four windows. Each window is opened by the line that
+toggles at its start, next to the output, and closed by the one at its end, at the rail, so
+every transition of s is one q line switching one pull-up off and one pull-down on. sb is the
+same gate with every window swapped, so at zero error sb is s shifted by half a clock period
+and rise and fall delays cancel. Every q and qb carries two PMOS and two NMOS gates of the
+sense, and dummy gates balance the one extra load that the pump enable puts on q1. At tt the
+delays from the q crossing to s and sb differed by 1.5 ps at most, about 0.2 degree.
+
+s and sb switched a charge pump directly, without a low-pass. A tail from vbn went through
+MO1 into a PMOS mirror while s was high and through MO2 out of the control node vc while sb
+was high, so vc integrated the difference of the two windows. The mirror's average output
+equals its average input whatever its pole, because the charge on its diode node returns every
+period. The pump's gates come from buffers with a high threshold, so the two never conduct at
+once. Cascodes MK1 and MK2 sit between the pump switches and dm and vc. Without them the
+switching node took charge from vc at every turn-on in proportion to vc, a leak that let the
+loop correct only 60% of the error.
+
+The actuator was a starved delay stage pair in each clock path, between o1 and o2 and the
+existing buffers. Only NMOS pull-downs were starved, so each flip-flop event has one
+first-stage and one second-stage delay, both from the same bias: the ckn-clocked event (ckp
+falling, ckn rising) from vn1, and the ckp-clocked event from vn0. Each bias carries a fixed
+part from vbn and a share of a steering tail, which a pair with vc and dm on its gates splits
+between the two. The effect is therefore bounded by the steering tail whatever vc does, and
+it scales with vbn. A switch doubles the steering tail in range B, where vbn gives a quarter
+and the period is 7.35 times longer. In reset vc is shorted to dm (the even split), and a
+latch set by rst_n and cleared by the first rise of q1 holds both pump gates high until the
+counter runs, so that the release neither kicks vc nor leaves the mirror off its working point.
+
+=======================  ==========================================  ============================
+Part                     Value                                       Reason
+=======================  ==========================================  ============================
+Sense gates              0.3/0.15 um stacks, 32 devices              two PMOS and two NMOS gates
+                                                                     on every q and qb
+Pump                     MO1, MO2 0.4 um; tail 1.8/1.5 um from vbn   about 9 uA in range A
+Pump mirror              MO3, MO4 4/1 um (16/1 um in the last run)   dm sets the steering
+                                                                     reference
+Integrator               CI 4 x 4 um cmim, about 24 fF               settles in 16 periods at tt
+Starving devices         1.2/0.13 um, four times their diodes        about 24 uA an edge in A
+Steering pair            MA, MB 2/1 um (8/1 um in the last run)      weak inversion
+Steering tail            0.6/3 um, doubled in range B                bounds the correction
+Bias filters             CN1, CN0 8 x 8 um cmim                      pump ripple off vn1, vn0
+=======================  ==========================================  ============================
+
+Figures (schematic, lo_duty_a and lo_duty_b with 64-period segments; the range B run was made
+before the pump enable was added):
+
+=========  =========  ======================  =================  ===========
+Bench      Corner     Settled spacing error   Periods to settle  Overshoot
+=========  =========  ======================  =================  ===========
+lo_duty_a  tt         0.075 degree            16                 0.35 degree
+lo_duty_a  fs_hot     0.148 degree            14                 0.13 degree
+lo_duty_b  tt         0.072 degree            25                 0.12 degree
+lo_duty_a  slow_hot   1.02 degree             never              1.73 degree
+lo_duty_a  slow_cold  counter off sequence    none               none
+=========  =========  ======================  =================  ===========
+
+At slow_cold ckn did not switch for the first 5.9 ns after the start and then ckp stayed high
+for anything from 290 to 530 ps of the 680 ps period, so the pairs left the measurement's
+window. dm sat at 0.55 V there, too low for the steering pair and its tail, and widening the
+mirror (16/1 um) and the steering pair (8/1 um) did not bring the clock back. At slow_hot the
+loop rang with a period of about 40 clock periods, and the clock's high time moved by about
+30 ps from one period to the next, which is the pump's ripple on vc reaching the starving
+currents through the 8 x 8 um filters. lo_duty_b took 239 s of CPU at tt, three times the plain
+receiver's run, because the pump and the starved edges hold the step down. lo_a, lo_b, hr_a and
+hr_b were not run with this corrector, so its supply current and its recovery after a clock stop
+are not known. By its bias legs it would draw about 40 uA in range A and 10 uA in range B, the
+whole of range B's room.
+
+Earlier forms of the second attempt, all lo_duty_a at tt:
+
+- The counter's spacing sensed through MOS transmission-gate low-passes into a five-transistor
+  OTA with 10 um x 1 um inputs read 0.36 degree settled and 1.41 degree of overshoot. The
+  input pair's 50 fF made the sense pole about 18 ns with 300 kohm, and a smaller resistor made
+  a ripple that swung the pair past its linear range, so the loop was both slow and underdamped.
+- The charge pump with overlapping gates read a 0.9 degree offset, because the tail split by
+  the drain levels while both gates were high. With the high-threshold buffers and no cascodes
+  the residual was +-0.36 degree, the leak described above.
+- Stopping the pump tail until the counter ran, instead of holding both gates high, left the
+  mirror diode off at the release and the first acquisition overshot by 1.65 degree.
+
+A third attempt can keep the sense and the pump, which settled in 14 to 16 periods at tt and
+fs_hot and left under 0.15 degree. It needs an actuator whose slowest edge at slow_cold stays
+well inside half a period at either end of its range (for example a starved device in
+parallel with a fixed one, so the edge always completes), checked on the receiver alone at
+both ends of its range before the loop is closed. It needs a steering reference with room at
+slow_cold (dm is 0.55 V at 1.08 V and -40 C), less loop gain or one more small pole between vc
+and the steering gate for slow_hot, and a look at the range B current before anything else.
+
+First attempt
+~~~~~~~~~~~~~
 
 The corrector low-passed ckp and ckn through RSP and RSN (25 kohm of rsil each) into sp and
 sn, with 14 fF between them, so sp - sn was the average of ckp - ckn, 2 vdd (D - 0.5), 24 mV
@@ -505,6 +603,9 @@ A corrector that closes these cases must move both outputs of an input edge alik
 current to o1 and o2 at its preset, or sense the LO pairs themselves (for example the average
 of lo0 XOR lo45 against lo45 XOR lo90, each 25% when the spacing is right). The forced runs of
 lo_a and lo_b will also need the corrector held at its preset by the bench.
+
+The duty benches and their CPU cost
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The benches for it are in place, and without a corrector they read what d x 90 degrees
 predicts: lo_duty_a 0.898 degree at tt and 0.932 at fs_hot, lo_duty_b 0.901 degree at tt, and
