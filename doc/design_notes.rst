@@ -481,8 +481,10 @@ lo_duty_a  slow_cold  counter off sequence    none               none
 
 At slow_cold ckn did not switch for the first 5.9 ns after the start and then ckp stayed high
 for anything from 290 to 530 ps of the 680 ps period, so the pairs left the measurement's
-window. dm sat at 0.55 V there, too low for the steering pair and its tail, and widening the
-mirror (16/1 um) and the steering pair (8/1 um) did not bring the clock back. At slow_hot the
+window. The starved nodes d and e swung only part of the way (e1 to 0.6 V, d2 to 0.56 V)
+within the 340 ps half period at about 24 uA an edge, so the starving current, not the loop,
+broke the clock. dm sat at 0.55 V there too, low for the steering pair and its tail, and
+widening the mirror (16/1 um) and the steering pair (8/1 um) did not bring the clock back. At slow_hot the
 loop rang with a period of about 40 clock periods, and the clock's high time moved by about
 30 ps from one period to the next, which is the pump's ripple on vc reaching the starving
 currents through the 8 x 8 um filters. lo_duty_b took 239 s of CPU at tt, three times the plain
@@ -610,24 +612,40 @@ The duty benches and their CPU cost
 The benches for it are in place, and without a corrector they read what d x 90 degrees
 predicts: lo_duty_a 0.898 degree at tt and 0.932 at fs_hot, lo_duty_b 0.901 degree at tt, and
 hr_a at fs_hot at 49% HR3 37.3 dBc. lo_duty_a and lo_duty_b run the LO generator on the drawn
-quads with the fold currents from ideal sources, the duty stepped 49, 51 and 49% for 64 clock
-periods each, 20 ps (range A) or 100 ps (range B) steps and reltol 5e-3, and measure/lo_duty.py
+quads with the fold currents from ideal sources, the duty stepped 49, 51 and 49% for 40 clock
+periods each (64 before the second attempt), 20 ps (range A) or 100 ps (range B) steps and reltol 5e-3, and measure/lo_duty.py
 prints the worst settled spacing error (the mean over the last 8 periods of each segment), the
 periods until the 45 and 135 degree pairs stay within 0.2 degree, and the overshoot past zero.
 Steps of 20 ps moved the spacing by up to 0.8 ps in the forced run of lo_a, so these figures
-carry about 0.1 degree of solver error. hr_a at duty other than 0.5 opens its window 17 IF
-periods in, after the 64 periods the loop may take. lo_a and lo_b now run the clock for an IF
+carry about 0.1 degree of solver error. hr_a at duty other than 0.5 opens its window 10 IF
+periods in, after the 40 periods the loop may take. With 40-period segments a loop that needs
+41 to 64 periods reads as never settled, although the row allows 64. lo_a and lo_b now run the clock for an IF
 period between their stops and 44 periods after the last, and print the spacing error of the
 first IF period after each restart and of the last two periods. These come from the sweep's
 coarse steps: with the plain receiver at 50% lo_a at tt read 1.54 degree for the first edges
 and 0.25 degree settled, so only their change means anything.
 
-Run times at one thread, measured with other runs sharing the machine: lo_duty_a 75 s at tt and
-80 s at fs_hot, lo_duty_b 123 s at tt, lo_offset_a 21 s, hr_a at one duty end 88 to 99 s at
-fs_hot, lo_a 55 to 67 s and lo_b 95 to 109 s with their longer sweeps (about 54 s and 89 s
-before). The duty benches at five corners, hr_a's two duty ends and 20 samples of lo_offset_a
-add about 25 CPU minutes to CI, more than the budget allows, so shorter segments (about 40
-periods once the loop settles in under 30) and coarser steps in range B are the next cuts.
+CPU times of one run at tt at one thread, with the receiver as it is (no corrector), from
+``signoff sim`` with its own overhead and other runs sharing the machine:
+
+===========  ===========  =================================================
+Bench        CPU at tt    Run
+===========  ===========  =================================================
+lo_duty_a    71 s         three 40-period segments, 20 ps steps
+lo_duty_b    110 s        three 40-period segments, 100 ps steps
+lo_offset_a  20 s         32 periods at 50%
+lo_a         134 s        releases, two clock stops, 44 periods after
+lo_b         187 s        the same in range B
+===========  ===========  =================================================
+
+Before the cuts lo_duty_a took 75 s, lo_duty_b 123 s and lo_offset_a 21 s on the same terms,
+and lo_a and lo_b 55 to 67 s and 95 to 109 s before the quads' per-instance extraction came in
+from main, so the cuts are smaller than the segment lengths suggest and lo_a and lo_b are not
+comparable. With the second corrector in, lo_duty_b took 239 s at tt (64-period segments),
+because the pump and the starved edges hold the step down, so a corrector of that kind needs
+coarser range B steps or a shorter range B run before the duty benches fit the CI budget.
+Without a corrector, lo_duty_a reads 0.893 degree at tt and lo_duty_b 0.901 degree, and
+lo_offset_a 0.021 degree.
 
 Behavioural model
 -----------------
