@@ -4,7 +4,7 @@
 * so the mixer's supply current leaves them out. Cell B and quad B stand for all three cells.
 * The sizes follow the units of gm_array, quad_array and sf_buffer; a test compares them.
 
-.param rep_tail_w = 24u rep_tail_l = 2u rep_tail_ng = 4
+.param rep_tail_w = 72u rep_tail_l = 2u rep_tail_ng = 4
 .param rep_input_w = 8u rep_input_l = 0.5u rep_input_ng = 2
 .param rep_sink_w = 7u rep_sink_l = 1.5u rep_sink_ng = 2
 .param rep_switch_w = 5.1u rep_switch_ng = 17
@@ -20,15 +20,15 @@ brtn_d rtn_d 0 v=v(xdut.xgm.sb_n)
 xrtp rtp_d rt_g vdd_rep vdd_rep sg13_lv_pmos w={rep_tail_w} l={rep_tail_l} ng={rep_tail_ng}
 xrtn rtn_d rt_g vdd_rep vdd_rep sg13_lv_pmos w={rep_tail_w} l={rep_tail_l} ng={rep_tail_ng}
 
-* input devices
+* input devices, each in its own n-well on its source
 brip_s rip_s 0 v=v(xdut.xgm.sb_p)
 brip_d rip_d 0 v=v(xdut.fb_p)
 brip_g rip_g 0 v=v(bb_p)
 brin_s rin_s 0 v=v(xdut.xgm.sb_n)
 brin_d rin_d 0 v=v(xdut.fb_n)
 brin_g rin_g 0 v=v(bb_n)
-xrip rip_d rip_g rip_s vdd_rep sg13_lv_pmos w={rep_input_w} l={rep_input_l} ng={rep_input_ng}
-xrin rin_d rin_g rin_s vdd_rep sg13_lv_pmos w={rep_input_w} l={rep_input_l} ng={rep_input_ng}
+xrip rip_d rip_g rip_s rip_s sg13_lv_pmos w={rep_input_w} l={rep_input_l} ng={rep_input_ng}
+xrin rin_d rin_g rin_s rin_s sg13_lv_pmos w={rep_input_w} l={rep_input_l} ng={rep_input_ng}
 
 * fold sinks
 brs_g rs_g 0 v=v(ibias)

@@ -28,8 +28,8 @@ C {lab_pin.sym} -20 250 0 0 {name=l13 lab=ibias}
 C {lab_pin.sym} 20 220 0 0 {name=l14 lab=vbp}
 C {lab_pin.sym} 20 280 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 20 250 0 0 {name=l16 lab=vss}
-T {PMOS diode of thirteen tail fingers (6u, l=2u), so the four-finger tails carry 15.4 uA} 200 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 250 0 0 {name=MP l=2u w=78u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS diode of thirteen tail fingers (18u, l=2u), so the four-finger tails carry 15.4 uA} 200 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 250 0 0 {name=MP l=2u w=234u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 250 0 0 {name=l17 lab=vbp}
 C {lab_pin.sym} 220 220 0 0 {name=l18 lab=vdd}
 C {lab_pin.sym} 220 280 0 0 {name=l19 lab=vbp}
@@ -46,27 +46,27 @@ C {lab_pin.sym} 180 500 0 0 {name=l25 lab=ibias}
 C {lab_pin.sym} 220 470 0 0 {name=l26 lab=fr}
 C {lab_pin.sym} 220 530 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 220 500 0 0 {name=l28 lab=vss}
-T {Strings of 27 and 30 segments: sr stands for the pairs' source nodes, 0.47 of the switch Vgs below vdd, where the tail and input windows balance} 400 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 400 500 0 0 {name=RDH w=0.5e-6 l=50e-6 model=rsil body=vss spiceprefix=X b=26 m=1}
-C {lab_pin.sym} 400 470 0 0 {name=l29 lab=vdd}
+T {Strings of 26 and 32 segments: sr stands for the pairs' source nodes, 0.448 of the switch Vgs below vdd in range B, where the tail and input windows balance at ff, 1.08 V and 105 C} 400 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 400 500 0 0 {name=RDH w=0.5e-6 l=50e-6 model=rsil body=vss spiceprefix=X b=20 m=1}
+C {lab_pin.sym} 400 470 0 0 {name=l29 lab=tp}
 C {lab_pin.sym} 400 530 0 0 {name=l30 lab=sr}
-C {sg13g2_pr/rsil.sym} 500 500 0 0 {name=RDL w=0.5e-6 l=50e-6 model=rsil body=vss spiceprefix=X b=29 m=1}
+C {sg13g2_pr/rsil.sym} 500 500 0 0 {name=RDL w=0.5e-6 l=50e-6 model=rsil body=vss spiceprefix=X b=31 m=1}
 C {lab_pin.sym} 500 470 0 0 {name=l31 lab=sr}
 C {lab_pin.sym} 500 530 0 0 {name=l32 lab=fr}
-T {Input device at a unit's current density (a twentieth of its width and current), a Vsg below sr, so bb_cm follows the input pairs' Vsg over process, supply and temperature. The small current keeps its drop across the upper string to a few millivolts} 0 620 0 0 0.2 0.2 {}
+T {Input device at a unit's current density (a twentieth of its width and current), a Vsg below sr, so bb_cm follows the input pairs' Vsg over process, supply and temperature. Its n-well is on its source like the inputs'. The small current keeps its drop across the upper string to a few millivolts} 0 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=MPR l=0.5u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 700 0 0 {name=l33 lab=bb_cm}
 C {lab_pin.sym} 20 670 0 0 {name=l34 lab=sr}
 C {lab_pin.sym} 20 730 0 0 {name=l35 lab=bb_cm}
-C {lab_pin.sym} 20 700 0 0 {name=l36 lab=vdd}
+C {lab_pin.sym} 20 700 0 0 {name=l36 lab=sr}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 700 0 0 {name=MPS l=3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 700 0 0 {name=l37 lab=ibias}
 C {lab_pin.sym} 220 670 0 0 {name=l38 lab=bb_cm}
 C {lab_pin.sym} 220 730 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 220 700 0 0 {name=l40 lab=vss}
 C {opin.sym} 700 80 0 0 {name=p3 lab=bb_cm}
-T {In range B one more tail finger joins the PMOS diode, so the tails take less of the sink current and the pairs keep their full-scale window at ff, 1.08 V and 105 C} 0 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MPB l=2u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {In range B two more tail fingers join the PMOS diode, so the tails take less of the sink current and the pairs keep their full-scale window at ff, 1.08 V and 105 C} 0 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MPB l=2u w=36u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 900 0 0 {name=l41 lab=vbp}
 C {lab_pin.sym} 20 870 0 0 {name=l42 lab=vdd}
 C {lab_pin.sym} 20 930 0 0 {name=l43 lab=pb}
@@ -86,6 +86,15 @@ C {lab_pin.sym} 580 900 0 0 {name=l53 lab=range_sel}
 C {lab_pin.sym} 620 870 0 0 {name=l54 lab=rsel_b}
 C {lab_pin.sym} 620 930 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 620 900 0 0 {name=l56 lab=vss}
+T {Range A shorts the top five segments, so the tap sits at 0.396 of the switch Vgs. The wider window of range A at slow_cold goes to the inputs, which puts bb_cm above 200 mV there} 400 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 400 1100 0 0 {name=RDA w=0.5e-6 l=50e-6 model=rsil body=vss spiceprefix=X b=4 m=1}
+C {lab_pin.sym} 400 1070 0 0 {name=l57 lab=vdd}
+C {lab_pin.sym} 400 1130 0 0 {name=l58 lab=tp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1100 0 0 {name=MTS l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 1100 0 0 {name=l59 lab=range_sel}
+C {lab_pin.sym} 620 1070 0 0 {name=l60 lab=vdd}
+C {lab_pin.sym} 620 1130 0 0 {name=l61 lab=tp}
+C {lab_pin.sym} 620 1100 0 0 {name=l62 lab=vdd}
 C {iopin.sym} 700 0 0 0 {name=p1 lab=ibias}
 C {ipin.sym} 700 40 0 0 {name=p2 lab=range_sel}
 C {opin.sym} 700 120 0 0 {name=p4 lab=vbp}
