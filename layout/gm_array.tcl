@@ -1,7 +1,7 @@
 # gm_array: transconductor units of cells A, B and C in common centroid, with their rsil degeneration
 
 # Device sizes (total width, length, fingers)
-set tail_w 24.0
+set tail_w 72.0
 set tail_l 2.0
 set tail_ng 4
 set input_w 8.0
@@ -14,7 +14,7 @@ set switch_finger_w 2.0
 set switch_l 0.13
 set strip_w 1.0
 set strip_l 2.0
-set extension_l 8.0
+set extension_l 11.0
 
 # Drain and source contacts of the fold devices cover this share of the finger. The drain
 # stripes' fringe to the gates and sources is most of the fold nodes' wiring capacitance.
@@ -340,6 +340,52 @@ dict for {net first} $spine_column {
 }
 foreach {net r} $centre_units {dict set slot_net 0,$r $net}
 
+# Input wells. Every cell side's inputs sit in n-wells on their own source net, so a row holds
+# one well a run of columns of the same side. A dummy input takes the well of its neighbour
+# towards the centre, and its tap ties all its terminals to that source net.
+proc input_wells {r source_x source_y ntap_y fold_y} {
+    global slot_net half_columns column_pitch
+    set last [expr {$half_columns + 1}]
+    set well {}
+    for {set c -$last} {$c <= $last} {incr c} {
+        set k $c
+        while {[dict get $slot_net $k,$r] eq "dummy"} {
+            set k [expr {$k > 0 ? $k - 1 : $k + 1}]
+            if {$k == 0 && [dict get $slot_net 0,$r] eq "dummy"} {set k 1}
+        }
+        dict set well $c [source_of [dict get $slot_net $k,$r]]
+    }
+    set runs {}
+    set start -$last
+    for {set c -$last} {$c <= $last} {incr c} {
+        if {$c == $last || [dict get $well [expr {$c + 1}]] ne [dict get $well $c]} {
+            lappend runs [list $start $c [dict get $well $c]]
+            set start [expr {$c + 1}]
+        }
+    }
+    foreach run $runs {
+        lassign $run first final net
+        set x1 [expr {$first * $column_pitch}]
+        set x2 [expr {$final * $column_pitch}]
+        rect nwell [expr {$x1 - 1.34}] $fold_y [expr {$x2 + 1.34}] [expr {$ntap_y - 0.9}]
+        rect nsd [expr {$x1 - 0.9}] [expr {$ntap_y - 0.5}] [expr {$x2 + 0.9}] [expr {$ntap_y + 0.5}]
+        rect nsc [expr {$x1 - 0.7}] [expr {$ntap_y - 0.18}] [expr {$x2 + 0.7}] [expr {$ntap_y + 0.18}]
+        set m1_left [expr {$x1 - 0.9}]
+        set m1_right [expr {$x2 + 0.9}]
+
+        # tap to the source line of every real column of the run
+        for {set c $first} {$c <= $final} {incr c} {
+            if {![dict exists $source_x $c]} {continue}
+            set s_x [dict get $source_x $c]
+            set m1_left [expr {min($m1_left, $s_x - 0.25)}]
+            set m1_right [expr {max($m1_right, $s_x + 0.25)}]
+            vwire m2 $s_x $ntap_y $source_y 0.3
+            via via1 $s_x $ntap_y 0.2 0.2 0.1
+        }
+        hwire m1 $m1_left $m1_right $ntap_y 0.5
+    }
+}
+
 # Fold links above the array, one level a net
 set link_top -1.5
 set link_y {}
@@ -370,6 +416,7 @@ for {set r 0} {$r < $fold_rows} {incr r} {
     hwire m1 -$edge [dict get $right_x vbn] $vbn_y 0.2
     tie vbn $vbn_y m1
 
+    set row_source_x {}
     for {set c [expr {-$half_columns - 1}]} {$c <= $half_columns + 1} {incr c} {
         set x [expr {$c * $column_pitch}]
         set net [dict get $slot_net $c,$r]
@@ -459,6 +506,7 @@ for {set r 0} {$r < $fold_rows} {incr r} {
         set s_net [source_of $net]
         set bb_x [expr {$x - $offset}]
         set s_x [expr {$x + $offset}]
+        dict set row_source_x $c $s_x
         hwire m1 $bb_x [expr {$x - [dict get $input_cell width] / 2.0 + 0.3}] $gate_y 0.2
         via_stack $bb_x $gate_y 1 3
         hwire m2 [tcl::mathfunc::min {*}$source_xs] $s_x $source_y 0.3
@@ -469,8 +517,7 @@ for {set r 0} {$r < $fold_rows} {incr r} {
         }
     }
 
-    tap_stripe n -$edge $edge $ntap_y
-    rect nwell [expr {-$edge - 0.5}] $fold_y [expr {$edge + 0.5}] [expr {$ntap_y - 0.9}]
+    input_wells $r $row_source_x $source_y $ntap_y $fold_y
     set row_top [expr {$ntap_y - 1.4}]
 }
 
