@@ -47,7 +47,7 @@ set strip_track_w 0.5
 set strip_track_pitch 1.0
 set vertical_w 0.6
 set vertical_pitch 1.2
-set rail_w 1.0
+set rail_w 6.0
 set column_line_w 0.3
 set column_line_offset 1.7
 set centre_line_offset 2.3
@@ -299,13 +299,15 @@ foreach net $right_nets {
     dict set right_x $net $x
     set x [expr {$x + ($net in {vdd vss} ? $rail_w + 0.6 : $vertical_pitch)}]
 }
+set left_vss_x [expr {-$array_half - 1.0 - $rail_w / 2.0 + 0.3}]
 set left_x {}
-set x [expr {-$array_half - 1.0}]
+set x [expr {$left_vss_x - $rail_w / 2.0 - 0.9}]
 foreach net $left_nets {
     dict set left_x $net $x
     set x [expr {$x - $vertical_pitch}]
 }
 set ties {}
+set return_ys {}
 set f_nets {fa_p fa_n fb_p fb_n fc_p fc_n}
 set s_nets {sa_p sa_n sb_p sb_n sc_p sc_n}
 
@@ -386,6 +388,32 @@ proc input_wells {r source_x source_y ntap_y fold_y} {
     }
 }
 
+# Sink return of a fold row: Metal1 and Metal2 straps over the p-tap, joined by a row of
+# Via1 cuts, and arrays of Via2 cuts into the vss verticals at both edges. The design notes
+# give the current and the drop.
+proc return_strap {y edge} {
+    global right_x left_vss_x rail_w ties
+    set right_vss_x [dict get $right_x vss]
+    rect m1 -$edge [expr {$y - 0.45}] $edge [expr {$y + 1.3}]
+    rect m2 [expr {$left_vss_x - $rail_w / 2.0}] [expr {$y - 0.4}] [expr {$right_vss_x + $rail_w / 2.0}] [expr {$y + 1.2}]
+    for {set x [expr {-$edge + 0.5}]} {$x < $edge - 0.4} {set x [expr {$x + 0.8}]} {
+        via via1 $x [expr {$y + 0.85}] 0.2 0.2 0.05
+    }
+    set pad_edge [expr {$edge + 0.5}]
+    rect m2 [expr {$left_vss_x - $rail_w / 2.0}] [expr {$y - 2.5}] -$pad_edge [expr {$y + 3.5}]
+    rect m2 $pad_edge [expr {$y - 2.5}] [expr {$right_vss_x + $rail_w / 2.0}] [expr {$y + 3.5}]
+    foreach vx [list $left_vss_x $right_vss_x] {
+        for {set dx [expr {-$rail_w / 2.0 + 0.35}]} {$dx < $rail_w / 2.0 - 0.3} {set dx [expr {$dx + 0.5}]} {
+            for {set dy -2.15} {$dy < 3.2} {set dy [expr {$dy + 0.5}]} {
+                via via2 [expr {$vx + $dx}] [expr {$y + $dy}] 0.2 0.2 0.05
+            }
+        }
+    }
+    dict lappend ties vss [expr {$y + 3.2}] [expr {$y - 2.2}]
+    global return_ys
+    lappend return_ys $y
+}
+
 # Fold links above the array, one level a net
 set link_top -1.5
 set link_y {}
@@ -413,6 +441,7 @@ for {set r 0} {$r < $fold_rows} {incr r} {
     set edge $fold_half
 
     tap_stripe p -$edge $edge $ptap_y
+    return_strap $ptap_y $edge
     hwire m1 -$edge [dict get $right_x vbn] $vbn_y 0.2
     tie vbn $vbn_y m1
 
@@ -447,7 +476,9 @@ for {set r 0} {$r < $fold_rows} {incr r} {
             } else {
                 set vy [expr {$sink_y + [dict get $sink_cell contact_hi] - 0.15}]
                 via via1 $cx $vy
-                vwire m2 $cx $vy $ptap_y 0.3
+                via via1 $cx [expr {$vy - 0.45}]
+                rect m1 [expr {$cx - 0.15}] [expr {$vy - 0.6}] [expr {$cx + 0.15}] [expr {$vy + 0.15}]
+                vwire m2 $cx [expr {$vy - 0.45}] $ptap_y 0.3
                 via via1 $cx $ptap_y
             }
             incr k
@@ -820,7 +851,10 @@ tap_stripe n [expr {-$array_half + 1.0}] $x $ntap_y
 rect nwell [expr {-$array_half + 0.5}] [expr {$switch_top + 0.5}] [expr {$x + 0.5}] [expr {$ntap_y - 0.9}]
 set array_bottom [expr {$ntap_y - 0.9}]
 
-# Verticals on Metal3 at both edges, each from its highest tie to its lowest
+# Verticals on Metal3 at both edges, each from its highest tie to its lowest. The vss pins sit
+# midway down the fold rows, so no row's sink current runs more than half the rows' height.
+
+set vss_pin_top [expr {([tcl::mathfunc::max {*}$return_ys] + [tcl::mathfunc::min {*}$return_ys]) / 2.0 + 0.5}]
 
 dict for {net ys} $ties {
     set x [expr {[dict exists $right_x $net] ? [dict get $right_x $net] : [dict get $left_x $net]}]
@@ -828,11 +862,20 @@ dict for {net ys} $ties {
     set top [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
     set bottom [expr {min([tcl::mathfunc::min {*}$ys] - 0.3, $top - 1.0)}]
     vwire m3 $x $bottom $top $w
-    pin $net metal3 [expr {$x - $w / 2.0}] [expr {$top - 1.0}] [expr {$x + $w / 2.0}] $top
+    set pin_top $top
+    if {$net eq "vss"} {set pin_top $vss_pin_top}
+    pin $net metal3 [expr {$x - $w / 2.0}] [expr {$pin_top - 1.0}] [expr {$x + $w / 2.0}] $pin_top
 }
+
+# The left vss vertical takes half of the fold rows' sink return, so it carries a vss pin too
+set top [expr {[tcl::mathfunc::max {*}$return_ys] + 3.5}]
+set bottom [expr {[tcl::mathfunc::min {*}$return_ys] - 2.5}]
+vwire m3 $left_vss_x $bottom $top $rail_w
+pin vss metal3 [expr {$left_vss_x - $rail_w / 2.0}] [expr {$vss_pin_top - 1.0}] [expr {$left_vss_x + $rail_w / 2.0}] $vss_pin_top
 
 select top cell
 puts "gm_array bounding box [box values]"
+puts "return rows [lsort -real $return_ys] vss verticals $left_vss_x [dict get $right_x vss]"
 save gm_array
 gds write gm_array.gds
 quit -noprompt
