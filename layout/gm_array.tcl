@@ -875,7 +875,15 @@ pin vss metal3 [expr {$left_vss_x - $rail_w / 2.0}] [expr {$vss_pin_top - 1.0}] 
 
 select top cell
 puts "gm_array bounding box [box values]"
-puts "return rows [lsort -real $return_ys] vss verticals $left_vss_x [dict get $right_x vss]"
+set sinks_per_row {}
+for {set r 0} {$r < $fold_rows} {incr r} {
+    set n 0
+    dict for {key net} $slot_net {
+        if {[lindex [split $key ,] 1] == $r && $net ne "dummy"} {incr n}
+    }
+    lappend sinks_per_row $n
+}
+puts "return rows [lsort -real $return_ys], sinks $sinks_per_row, fold edge $fold_half, vss verticals $left_vss_x [dict get $right_x vss], pin top $vss_pin_top"
 save gm_array
 gds write gm_array.gds
 quit -noprompt
