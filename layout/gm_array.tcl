@@ -266,6 +266,7 @@ set switch_cells {}
 foreach {cell n} $units {
     dict set switch_cells $cell [mos_cell gm_switch_$cell sg13_lv_pmos $switch_finger_w $switch_l $n bottom]
 }
+set switch_dummy [mos_cell gm_switch_d sg13_lv_pmos $switch_finger_w $switch_l 2 bottom]
 
 proc strip_cell {name w l} {
     load $name -quiet
@@ -831,12 +832,26 @@ foreach {cell n} $units {
 }
 set switch_top [expr {$y - 0.6}]
 set x [expr {-$array_half + 2.0}]
-set gate_track ""
+set gate_track [expr {$switch_top - [dict get $switch_dummy sd_hi] + [dict get $switch_dummy gate_y] - 0.6}]
+set ntap_y [expr {$gate_track - 1.0}]
+
+# Dummy switches at both ends of the row, every terminal on the n-tap
+proc switch_dummy_at {x} {
+    global switch_dummy switch_top ntap_y
+    set sx [expr {$x + [dict get $switch_dummy width] / 2.0}]
+    set sw_y [expr {$switch_top - [dict get $switch_dummy sd_hi]}]
+    place gm_switch_d $sx $sw_y
+    foreach dx [contacts $switch_dummy] {
+        vwire m1 [expr {$sx + $dx}] $ntap_y [expr {$sw_y + [dict get $switch_dummy sd_hi] - 0.1}] 0.26
+    }
+    return [expr {$sx + [dict get $switch_dummy width] / 2.0 + 1.0}]
+}
+
+set x [switch_dummy_at $x]
 foreach {cell n} $units {
     set geom [dict get $switch_cells $cell]
     set sx [expr {$x + [dict get $geom width] / 2.0}]
     set sw_y [expr {$switch_top - [dict get $geom sd_hi]}]
-    if {$gate_track eq ""} {set gate_track [expr {$sw_y + [dict get $geom gate_y] - 0.6}]}
     place gm_switch_$cell $sx $sw_y
     unit_stubs $geom $sx $sw_y up [dict get $m_track m${cell}_n] [dict get $m_track m${cell}_p]
     gate_stub $geom $sx $sw_y $gate_track
@@ -845,8 +860,8 @@ foreach {cell n} $units {
     track m${cell}_p 0 $x2 [dict get $m_track m${cell}_p]
     set x [expr {$x2 + 1.0}]
 }
+set x [switch_dummy_at $x]
 track range_sel 0 $x $gate_track
-set ntap_y [expr {$gate_track - 1.0}]
 tap_stripe n [expr {-$array_half + 1.0}] $x $ntap_y
 rect nwell [expr {-$array_half + 0.5}] [expr {$switch_top + 0.5}] [expr {$x + 0.5}] [expr {$ntap_y - 0.9}]
 set array_bottom [expr {$ntap_y - 0.9}]
