@@ -174,6 +174,79 @@ The sink's Vdsat and its drain capacitance trade one for one, and the fold nodes
 slow_hot without falling at fs_hot, where the input devices need them low. The rows
 margin_sink_a and transient_sink_a stand open with these figures.
 
+bb_cm at 200 mV
+---------------
+
+The first replica put bb_cm at 94 mV in range A at slow_cold (150 mV at slow_hot, 195 mV at
+fs_hot). With a full-scale input and the driver's common mode 50 mV low, bb_n then has to sit at
+-56 mV, which no driver on the same supply can reach. A driver's output stage wants about 50 mV
+from either rail, so bb_cm must be at least 200 mV at every corner in both ranges, and the margin
+benches now print the baseband pins' distance from both rails as well as bb_cm.
+
+To first order bb_cm sits one PMOS threshold below the fold nodes, plus the input devices' room,
+and at slow_cold in range A the fold nodes are lowest and the threshold highest. The inputs'
+n-wells sat at vdd, about 0.4 V above their sources, which cost about 60 mV of body effect. We
+therefore put each cell side's inputs in their own n-well on their source net (sa_p and so on),
+and the replica's input device MPR in its own well on sr, so bb_cm still tracks the inputs' Vsg.
+
+The body tie alone gave 144 mV and took room from both ranges, because the sources now follow the
+gates one for one and the pair's Gm rose about 10%, so the fold nodes swing further at full scale.
+The steps, on margin_a and margin_b with gm_array as a schematic (the extracted core reads within
+0.01 mV), were:
+
+================================================  =========  ==================  ====================
+Change                                            bb_cm A    Tightest, range A   Tightest, range B
+                                                  slow_cold  (mV)                (mV)
+================================================  =========  ==================  ====================
+first replica                                     94         input 10.8 (ffhl)   input 1.0 (ffhl)
+inputs and MPR body-tied                          144        input -4.5 (ffhl)   input -18.7 (ffhl)
+tails 24u to 48u                                  144        input -7.3 (ffhl)   input -20.4 (ffhl)
+tap 0.474 to 0.421 in both ranges                 185        tail 9.9 (ffhl)     tail -13.6 (ffhl)
+tails 72u, tap 0.396 in A and 0.448 in B, two     204        tail 6.7 (ffhl)     input 3.3 (ffhl),
+range B diode fingers, extension strips 11u                                      switch 2.2 (fs_hot)
+================================================  =========  ==================  ====================
+
+Here ffhl is ff at 1.08 V and 105 C, the fast crossing row. The last line is the design.
+
+- The tap trades the tail's room for the input's one for one, and only range A needs the higher
+  bb_cm, so a PMOS on range_sel shorts the top five of the 26 upper segments in range A. Range B
+  keeps its tap near the centre of its own, narrower window.
+- Tails at three times the width bring their Vdsat at fs_hot from 217 to 169 mV, which is the room
+  that lets the range A tap move. The tails' drains are the pairs' sources, so the fold nodes do not
+  see them.
+- In range B the higher Gm took the on switches at fs_hot from 5.9 to -3.3 mV. The extension strips
+  went from 8 to 11 um (range B degeneration 5.5 times range A's), which gives about 4 mV back per
+  1 um. A second diode finger in range B lowers the tail share, so the fold nodes sit lower and the
+  inputs gain about 13 mV at ffhl, for about 9 mV of switch room. Six fingers would give the inputs
+  40 mV and leave the switches at -25 mV.
+- Inputs of l=0.35u gave 6 mV more bb_cm and 8 mV more room, at a higher input offset, and were
+  not taken.
+
+HR3 of hr_a at fs_hot went from 42.47 to 42.86 dBc with gm_array as a schematic, and reads
+41.95 dBc on the drawn and extracted core (41.8 dBc before). The fold sinks of range A at slow_hot,
+already open, went from -47.7 to -50.5 mV, because the fold nodes sit about 3 mV lower.
+
+bb_cm is a node of 90 to 340 kohm. The drivers' common-mode loops sense it with MOS gates, and the
+margin benches load it with 2 pF and step 20 nA out of it and into it. The figures below are from
+``signoff sim`` of margin_a and margin_b at the five corners, with gm_array and quad_array
+extracted:
+
+=========  ===========  =============  ==========  ===========  =============  ==========
+Corner     bb_cm A      Pins A, least  Load shift  bb_cm B      Pins B, least  Load shift
+           (mV)         (mV)           A (mV)      (mV)         (mV)           B (mV)
+=========  ===========  =============  ==========  ===========  =============  ==========
+tt         394.8        244.8          2.2         507.3        357.3          5.0
+slow_cold  203.8        53.8           2.3         298.8        148.8          5.5
+slow_hot   259.8        109.8          2.8         389.5        239.5          7.0
+fast_cold  549.7        399.7          1.7         650.1        500.1          3.4
+fs_hot     300.9        150.9          2.5         432.8        282.8          5.5
+=========  ===========  =============  ==========  ===========  =============  ==========
+
+The pins are taken over the full-scale input and the common mode at bb_cm and 50 mV either side,
+and the 50 mV is meant to hold the driver's own error and the load shift together. At the fast
+crossings the pins keep at least 175 mV (A) and 276 mV (B). The 2 pF does not enter the DC shift,
+and the node settles within about 1 us (340 kohm and 2 pF) after a step of the leakage.
+
 What sets the worst mismatch sample
 -----------------------------------
 
@@ -219,6 +292,38 @@ pin. Its fold wire is 2.1 fF a unit, equal within 1.4%, in 162 x 224 um. quad_ar
 2.0 fF a finger. On the extracted core, core_cap reads 14.1 fF a unit on every fold net
 (spread 0.5%), against 11.8 fF on the schematic with the first estimates, and hr_a at fs_hot
 reads 42.1 dBc extracted against 42.5 dBc on the schematic.
+
+The sink return path
+--------------------
+
+The extraction is capacitance only, so no bench sees a drop in a supply or return path, and we
+size that wiring by hand against the kit's tech LEF (Metal1 0.135 ohm/sq and 1 mA/um, Metal2 and
+Metal3 0.103 ohm/sq and 2 mA/um, 20 ohm and 0.4 mA a Via1 or Via2 cut). The first drawing returned
+2.86 mA of sink current on one 0.5 um Metal1 stripe a row, tied by single cuts to a 1.0 um Metal3
+vertical at the right edge. That is 1.75 mA/um on Metal1 and 2.86 mA/um on Metal3, and it lifted the
+sink sources by 7 to 14 mV, which took 14 to 18% of the fold current.
+
+Each fold row now returns its sinks on a 1.75 um Metal1 strap and a 1.6 um Metal2 strap over its
+p-tap, joined by a Via1 cut every 0.8 um. Both straps reach 6 um Metal3 verticals at both edges
+through 121 Via2 cuts each, and the vss pins sit on those verticals midway down the fold rows. The
+rows hold 16, 25, 25 and 16 sinks, and we take 35 uA a sink (82 sinks, 2.87 mA). The worst case is
+the middle of a 25-sink row (0.875 mA):
+
+========================================================  ===============  ==========
+Segment                                                   Resistance       Drop (mV)
+========================================================  ===============  ==========
+sink source contact to its Metal2 stub, 2 Via1 cuts       10 ohm, 17.5 uA  0.18
+strap, 126 um, both ends tied, uniform load (I R / 8)     4.4 ohm          0.49
+strap end to the vertical on wide Metal2, each side       0.21 ohm         0.09
+121 Via2 cuts, each side                                  0.17 ohm         0.07
+vertical, row to pin, 6.3 um, both rows of that half      0.11 ohm         0.08
+total                                                                      0.91
+========================================================  ===============  ==========
+
+The outer rows carry 0.56 mA and reach 0.74 mV, with 13.5 um more of the vertical. The highest
+densities are 0.15 mA/um on the Metal2 strap, 0.12 mA/um on the verticals and 9 uA a Via1 cut. The
+tails' vdd tracks in the tail rows are still 0.3 um Metal2 with about 165 uA each and were not
+resized.
 
 Extracted netlists and the solver
 ---------------------------------
@@ -450,12 +555,16 @@ cg_a        176     120
 cg_b        346     120
 lo_a        54      60
 lo_b        89      60
-margin_a    11      10
+margin_a    10      10
+margin_b    8       10
 ==========  ======  ====================================================
 
 The harmonic, gain and LO benches are over the plan. Their steps are set by the edges of the
 clock receiver and flip-flops rather than by the sampling, as the first cut's runs showed. A
 run of cg_b with its step limit doubled took as long as one without the change.
+
+margin_a and margin_b were timed again, one run alone, after they gained the bb_cm load steps (two
+more operating points each): 10.0 s and 8.1 s of CPU at tt.
 
 The benches added with the model and the logic, timed the same way at tt while other runs
 shared the machine: model_a 35 to 47 s, model_b 47 s, model_match_a 194 s, model_match_b 217 s,
