@@ -37,8 +37,9 @@ Port            Direction  Description
 vdd, vss        supply     1.08 to 1.32 V
 bb_p, bb_n      input      Baseband, 200 mV peak differential full scale, common mode at bb_cm
 bb_cm           output     Common-mode reference for the baseband driver, a replica of an input
-                           device and a switch. It is a bias-level node for the driver's
-                           common-mode loop to sense and must not be loaded with DC current
+                           device and a switch, at least 200 mV at every corner. A node of 90 to
+                           340 kohm for the drivers' loops to sense with MOS gates: up to 2 pF
+                           and 20 nA of leakage either way move it by at most 10 mV
 clk_p, clk_n    input      LO clock at four times the IF, rail to rail, 50% duty
 rst_n           input      Asynchronous. Low holds the counter at 0000
 range_sel       input      Static. Low selects range A, high selects range B
@@ -473,7 +474,7 @@ Layout
 
    * - .. image:: gm_array.png
      - .. image:: quad_array.png
-   * - gm_array, 162 x 224 um
+   * - gm_array, 179 x 326 um
      - quad_array, 55 x 59 um
 
 Both pictures are drawn by ``make layout-png`` from the GDS that ``make layout`` writes.

@@ -83,7 +83,7 @@ datasheet, doc/datasheet.rst, gives every figure with its run, the supply curren
 over the corners, and the curves.
 
 Both drawn cells are clean in DRC and LVS (`signoff run signoff/gm_array.toml` and
-`signoff/quad_array.toml`). gm_array is 162 x 224 um, and its cells' DC transconductance ratios
+`signoff/quad_array.toml`). gm_array is 179 x 326 um, and its cells' DC transconductance ratios
 on the extracted netlist read within 1e-7 % of 17/12 and 1 (the capacitance-only extraction
 leaves out the metal between strips). quad_array is 55 x 59 um, and its eight LO lines'
 capacitance spreads by at most 0.84% (slow_hot).
@@ -104,7 +104,7 @@ the ones an eight-step sine keeps.
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
 | bb_p, bb_n | input | Baseband, 200 mV peak differential full scale. The driver's common-mode loop must hold their common mode at bb_cm within 50 mV either way; the benches drive each side through 200 ohm |
-| bb_cm | output | Common-mode reference for the baseband driver. It is a bias-level node for the driver's loop to sense, so it must not be loaded with DC current |
+| bb_cm | output | Common-mode reference for the baseband driver, at least 200 mV at every corner. It is a node of 90 to 340 kohm for the drivers' loops to sense with MOS gates: up to 2 pF and 20 nA of leakage either way move it by at most 10 mV |
 | clk_p, clk_n | input | LO clock at four times the IF, rail to rail, 50% duty |
 | rst_n | input | Asynchronous. Low holds the counter at 0000 and must stay low for at least one clock period. It may rise at any point of the clock period; the counter then starts from 1000 on the second clk_p edge |
 | range_sel | input | Static. Low selects range A, high selects range B |
