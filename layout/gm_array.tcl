@@ -26,13 +26,11 @@ set strips {a 17 b 12 c 17}
 set extension_strips {a 34 b 24 c 34}
 set lane_slots 17
 
-# Fold array: pairs of columns of a half, counted from the centre column outwards. A pair holds
-# the p and n sides of one cell, alternating by row and swapped between its two columns, so both
-# sides of a cell see the same columns and rows. The p spine of a pair runs over its inner column
-# and the n spine over its outer one. A and C leave the end rows of their outer pair to dummies,
-# and B's odd units take the centre column.
+# Fold array: the columns of a half, counted from the centre column outwards. A net's spine runs
+# over its innermost column. A and C leave the ends of their outer column to dummies, and B's odd
+# units take the centre column.
 set fold_rows 4
-set fold_pairs {a c a c b b}
+set fold_columns {fa_p fa_p fc_p fc_p fa_n fa_n fc_n fc_n fb_p fb_p fb_n fb_n}
 set centre_units {fb_p 1 fb_n 2}
 
 # Tails: pairs of rows about a shared channel
@@ -51,10 +49,10 @@ set vertical_w 0.6
 set vertical_pitch 1.2
 set rail_w 6.0
 set column_line_w 0.3
-set column_line_offset {p 1.43 n 2.03}
+set column_line_offset 1.7
+set centre_line_offset 2.3
 set spine_w 0.3
 set link_w 0.3
-set hop_offset 0.6
 set link_pitch 2.0
 set fold_pin_w 2.0
 set fold_pin_x {fa_p -25 fa_n -15 fb_p -5 fb_n 5 fc_p 15 fc_n 25}
@@ -63,7 +61,7 @@ set link_order {fa_p fb_p fc_p fa_n fb_n fc_n}
 # Extra length of Metal4 on each fold link, split between its ends, so that the wire capacitance
 # per unit is equal on all six fold nets. Set from the extracted netlist, so recheck them after
 # any change of sizes, rows or columns.
-set fold_padding {fa_p 6 fa_n 31 fb_p 17 fb_n 22 fc_p 0 fc_n 23}
+set fold_padding {fa_p 58 fa_n 43 fb_p 43 fb_n 0 fc_p 59 fc_n 33}
 
 # Magic saves cells by name in the current folder, so work in the build folder.
 # A load would read the last run's cells from disk and draw over them, so delete them first.
@@ -285,7 +283,7 @@ load gm_array -quiet
 # Floorplan: column pitches and the verticals beyond the widest region
 
 set column_pitch [expr {max([dict get $sink_cell width], [dict get $input_cell width]) + $mos_gap}]
-set half_columns [expr {2 * [llength $fold_pairs]}]
+set half_columns [llength $fold_columns]
 set fold_half [expr {($half_columns + 1) * $column_pitch + [dict get $sink_cell width] / 2.0 + 0.5}]
 set tail_pitch [expr {[dict get $tail_top width] + $mos_gap}]
 set tail_half [expr {($tail_columns + 2) / 2.0 * $tail_pitch}]
@@ -322,45 +320,28 @@ proc source_of {net} {return s[string index $net 1]_[side_of $net]}
 
 set slot_net {}
 set spine_column {}
+set column 1
+foreach net $fold_columns {
+    if {![dict exists $spine_column $net]} {dict set spine_column $net $column}
+    incr column
+}
 for {set c [expr {-$half_columns - 1}]} {$c <= $half_columns + 1} {incr c} {
     for {set r 0} {$r < $fold_rows} {incr r} {dict set slot_net $c,$r dummy}
 }
-set left {}
-foreach {cell n} $units {dict set left $cell [expr {$n / 2}]}
-set column 1
-foreach cell $fold_pairs {
-    set inner $column
-    set outer [expr {$column + 1}]
-    set rows {}
-    for {set r 0} {$r < $fold_rows} {incr r} {lappend rows $r}
-    if {[dict get $left $cell] < $fold_rows} {
-        set rows [lrange $rows 1 end-1]
-    }
-    foreach r $rows {
-        set first [expr {$r % 2 == 0 ? "p" : "n"}]
-        set second [expr {$first eq "p" ? "n" : "p"}]
-        foreach {col side} [list $inner $first $outer $second] {
-            foreach signed [list $col -$col] {
-                dict set slot_net $signed,$r f${cell}_$side
-                dict set spine_column $signed,$r [expr {$side eq "p" ? $inner : $outer}]
-            }
+dict for {net first} $spine_column {
+    set columns [lsearch -all $fold_columns $net]
+    set spare [expr {[llength $columns] * $fold_rows - [dict get $units [string index $net 1]] / 2}]
+    set outer [expr {[lindex $columns end] + 1}]
+    foreach column $columns {
+        for {set r 0} {$r < $fold_rows} {incr r} {
+            set end_distance [expr {min($r, $fold_rows - 1 - $r)}]
+            if {$column + 1 == $outer && $end_distance < $spare / 2} {continue}
+            dict set slot_net [expr {$column + 1}],$r $net
+            dict set slot_net [expr {-$column - 1}],$r $net
         }
     }
-    dict incr left $cell -[llength $rows]
-    incr column 2
 }
 foreach {net r} $centre_units {dict set slot_net 0,$r $net}
-
-# B's centre units join the nearest spine of their side
-set centre_spine {}
-foreach {net r} $centre_units {
-    set best 99
-    dict for {key column} $spine_column {
-        lassign [split $key ,] c row
-        if {$c > 0 && [dict get $slot_net $key] eq $net} {set best [expr {min($best, $column)}]}
-    }
-    dict set centre_spine $net $best
-}
 
 # Input wells. Every cell side's inputs sit in n-wells on their own source net, so a row holds
 # one well a run of columns of the same side. A dummy input takes the well of its neighbour
@@ -539,37 +520,29 @@ for {set r 0} {$r < $fold_rows} {incr r} {
             via_stack $x $fold_y 2 4
             dict set centre_fold $net $fold_y
         } else {
-            set spine_x [expr {($c > 0 ? 1 : -1) * [dict get $spine_column $c,$r] * $column_pitch}]
+            set spine_x [expr {($c > 0 ? 1 : -1) * [dict get $spine_column $net] * $column_pitch}]
             if {abs($spine_x - $x) < 0.01} {
                 via_stack $x $fold_y 2 5
                 dict lappend fold_xs $net $x
-                set reach $fold_y
+                dict set lowest $net,$x $fold_y
             } else {
-                # A hop to the other column's spine runs above the fold bar for p and below it
-                # for n, because the two sides of a row cross over each other
-                set reach [expr {$fold_y + ([side_of $net] eq "p" ? $hop_offset : -$hop_offset)}]
                 via_stack $x $fold_y 2 4
-                vwire m4 $x $fold_y $reach 0.3
-                hwire m4 $x $spine_x $reach 0.3
-                via via4 $spine_x $reach 0.2 0.2 0.05
+                hwire m4 $x $spine_x $fold_y 0.3
             }
-            set key $net,[um $spine_x]
-            if {![dict exists $lowest $key] || [dict get $lowest $key] > $reach} {dict set lowest $key $reach}
         }
 
-        # Gate and sources to the column's lines on Metal3, one pair for each side
-        set offset [dict get $column_line_offset [side_of $net]]
+        # Gate and sources to the column's lines on Metal3. B's centre units use a second pair.
+        set offset $column_line_offset
+        if {$c == 0 && [side_of $net] eq "n"} {set offset $centre_line_offset}
         set bb_net bb_[side_of $net]
         set s_net [source_of $net]
         set bb_x [expr {$x - $offset}]
         set s_x [expr {$x + $offset}]
         dict set row_source_x $c $s_x
         hwire m1 $bb_x [expr {$x - [dict get $input_cell width] / 2.0 + 0.3}] $gate_y 0.2
-        via via1 $bb_x $gate_y 0.2 0.2 0.05
-        via via2 $bb_x $gate_y 0.2 0.2 0.05
-        vwire m2 $bb_x [expr {$gate_y - 0.3}] [expr {$gate_y + 0.3}] 0.3
+        via_stack $bb_x $gate_y 1 3
         hwire m2 [tcl::mathfunc::min {*}$source_xs] $s_x $source_y 0.3
-        via via2 $s_x $source_y 0.2 0.2 0.05
+        via via2 $s_x $source_y 0.2 0.2 0.1
         foreach {line_net line_x line_y} [list $bb_net $bb_x $gate_y $s_net $s_x $source_y] {
             set key $line_net,[um $line_x]
             if {![dict exists $column_lines $key]} {dict set column_lines $key $line_y}
@@ -605,13 +578,13 @@ foreach net $f_nets {
     set ly [dict get $link_y $net]
     set xs [lsort -real -unique [dict get $fold_xs $net]]
     foreach x $xs {
-        vwire m5 $x [expr {[dict get $lowest $net,[um $x]] - 0.2}] [expr {$ly + 0.2}] $spine_w
+        vwire m5 $x [expr {[dict get $lowest $net,$x] - 0.2}] [expr {$ly + 0.2}] $spine_w
         via via4 $x $ly 0.2 0.2 0.1
     }
     if {[dict exists $centre_fold $net]} {
         set fy [dict get $centre_fold $net]
         set jog_y [expr {$fy + 1.2}]
-        set target [expr {([side_of $net] eq "p" ? -1 : 1) * [dict get $centre_spine $net] * $column_pitch}]
+        set target [expr {[side_of $net] eq "p" ? [lindex $xs 0] : [lindex $xs end]}]
         vwire m4 0 [expr {$fy - 0.2}] [expr {$jog_y + 0.15}] 0.4
         hwire m4 0 $target $jog_y 0.3
         via via4 $target $jog_y 0.2 0.2 0.1
