@@ -293,6 +293,39 @@ pin. Its fold wire is 2.1 fF a unit, equal within 1.4%, in 162 x 224 um. quad_ar
 (spread 0.5%), against 11.8 fF on the schematic with the first estimates, and hr_a at fs_hot
 reads 42.1 dBc extracted against 42.5 dBc on the schematic.
 
+With the body-tied inputs each fold row holds one n-well for every run of columns of the same
+cell side, tied by its own n-tap to that side's source line. A dummy input takes the well of its
+neighbour towards the centre, and its tap ties every terminal to that source net, so the
+extraction drops it as a shorted dummy. The tails at 72 um and the 11 um extension strips make the
+cell 179 x 326 um. The range-switch row has a two-finger dummy switch at each end, with every
+terminal on the row's n-tap.
+
+Interleaving the p and n sides
+------------------------------
+
+Each cell's p and n sides sit in different column pairs, so a gradient that is symmetric about
+the centre becomes a p-n offset. The rms distances from the centre are 14.5 and 28.1 um for cell
+A, 45.5 and 54.1 um for B and 20.4 and 36.6 um for C (from the slot map, 4.66 um columns and
+13.54 um rows). We drew an interleave and took it out again:
+
+- A pair of columns held the p and n sides of one cell, alternating by row and swapped between
+  the two columns, so both sides had the same rms distance (20.6, 50.0 and 27.5 um) and no linear
+  gradient between them. Each side got its own Metal3 gate and source lines, each pair its own
+  spines, and the slot that is not under its spine crossed to it on Metal4 above the fold bar for
+  p and below it for n. DRC and LVS were clean and the gm_ratio rows met. With the fold links
+  padded again the spread was 0.47%, but the fold capacitance rose from 11.3 to 12.2 fF a unit
+  at fs_hot and hr_a at fs_hot read HR3 of 41.13 dBc extracted, against 41.99 dBc for the same
+  core without the interleave.
+- Sharing the first pair's spines, with the second pair's slots reaching them on Metal4 below
+  the inputs, raised cells A and C to 12.4 fF a unit before padding. Alternating whole columns
+  (p and n of a cell in every other column, one spine a side) raised cell C to 12.35 fF a unit
+  before padding, so neither was simulated further.
+
+The 0.86 dB is more than the 8% of capacitance explains (about 0.2 dB by the earlier figures), so
+the crossing hops and the p and n spines side by side probably couple the two fold nodes of a
+cell. The interleaved drawing is kept in the history of layout/gm_array.tcl, and the drawn cell
+keeps one side a column pair, because HR3 at fs_hot is the thinnest of the locked rows.
+
 The sink return path
 --------------------
 
