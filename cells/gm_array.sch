@@ -8,8 +8,8 @@ T {Unit: one PMOS pair, a tail a side, a fold sink a side. Units are separate in
 T {Tails 15 uA, w=72u l=2u. The length sets the offset, which reads as a weight error with a DC input. The width keeps Vdsat low, because the tail room at ff, 1.08 V and 105 C is what lets bb_cm rise to 200 mV at slow_cold} 0 -250 0 0 0.2 0.2 {}
 T {Inputs 15 uA, w=8u l=0.5u for gm, since Gm rather than the load sets the gain without costing HR3. No wider, because the drain loads the fold node. Each cell side sits in its own n-well on its source, which takes the body effect (about 60 mV) off the Vsg and lets bb_cm sit higher} 0 -225 0 0 0.2 0.2 {}
 T {Sinks 33 uA, tail plus the load branch share: two fingers of the bias unit, so they mirror it in both ranges. No wider, because every drain loads the fold node} 0 -200 0 0 0.2 0.2 {}
-T {Degeneration: identical unbent strips rsil w=1u l=2u in series, 17 a side in A and C and 12 in B, so the strips follow the weights. A bend would add about 1.27 um of length} 0 -175 0 0 0.2 0.2 {}
-T {Range B: an extension string of unbent l=11u strips (34 in A and C, 24 in B, 5.5 times the range A string) is shorted in range A by a PMOS at the virtual ground. The degeneration keeps range B as linear at full scale as range A, and holds Gm where the on switches keep their room at fs_hot with the inputs body-tied} 0 -150 0 0 0.2 0.2 {}
+T {Degeneration: identical unbent strips rsil w=1u l=2.5u in series, 17 a side in A and C and 12 in B, so the strips follow the weights. A bend would add about 1.27 um of length. The length holds Gm where it was before the inputs were body-tied, which keeps the output stage's IM3 in range A} 0 -175 0 0 0.2 0.2 {}
+T {Range B: an extension string of unbent l=11u strips (34 in A and C, 24 in B, 4.4 times the range A string) is shorted in range A by a PMOS at the virtual ground. The degeneration keeps range B as linear at full scale as range A, and holds Gm where the on switches keep their room at fs_hot with the inputs body-tied} 0 -150 0 0 0.2 0.2 {}
 T {Cell A, 12 units} 0 -60 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MTAP[11:0] l=2u w=72u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=la1 lab=vbp}
@@ -41,10 +41,10 @@ C {lab_pin.sym} 280 400 0 0 {name=la21 lab=vbn}
 C {lab_pin.sym} 320 370 0 0 {name=la22 lab=fa_n}
 C {lab_pin.sym} 320 430 0 0 {name=la23 lab=vss}
 C {lab_pin.sym} 320 400 0 0 {name=la24 lab=vss}
-C {sg13g2_pr/rsil.sym} 600 0 0 0 {name=RAP[16:0] w=1e-6 l=2e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 600 0 0 0 {name=RAP[16:0] w=1e-6 l=2.5e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -30 0 0 {name=la25 lab=sa_p,dap[15:0]}
 C {lab_pin.sym} 600 30 0 0 {name=la26 lab=dap[15:0],ma_p}
-C {sg13g2_pr/rsil.sym} 700 0 0 0 {name=RAN[16:0] w=1e-6 l=2e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 700 0 0 0 {name=RAN[16:0] w=1e-6 l=2.5e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -30 0 0 {name=la27 lab=ma_n,dan[15:0]}
 C {lab_pin.sym} 700 30 0 0 {name=la28 lab=dan[15:0],sa_n}
 C {sg13g2_pr/rsil.sym} 600 200 0 0 {name=RAX[33:0] w=1e-6 l=11e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
@@ -86,10 +86,10 @@ C {lab_pin.sym} 1280 400 0 0 {name=lb21 lab=vbn}
 C {lab_pin.sym} 1320 370 0 0 {name=lb22 lab=fb_n}
 C {lab_pin.sym} 1320 430 0 0 {name=lb23 lab=vss}
 C {lab_pin.sym} 1320 400 0 0 {name=lb24 lab=vss}
-C {sg13g2_pr/rsil.sym} 1600 0 0 0 {name=RBP[11:0] w=1e-6 l=2e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1600 0 0 0 {name=RBP[11:0] w=1e-6 l=2.5e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -30 0 0 {name=lb25 lab=sb_p,dbp[10:0]}
 C {lab_pin.sym} 1600 30 0 0 {name=lb26 lab=dbp[10:0],mb_p}
-C {sg13g2_pr/rsil.sym} 1700 0 0 0 {name=RBN[11:0] w=1e-6 l=2e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1700 0 0 0 {name=RBN[11:0] w=1e-6 l=2.5e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 -30 0 0 {name=lb27 lab=mb_n,dbn[10:0]}
 C {lab_pin.sym} 1700 30 0 0 {name=lb28 lab=dbn[10:0],sb_n}
 C {sg13g2_pr/rsil.sym} 1600 200 0 0 {name=RBX[23:0] w=1e-6 l=11e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
@@ -131,10 +131,10 @@ C {lab_pin.sym} 2280 400 0 0 {name=lc21 lab=vbn}
 C {lab_pin.sym} 2320 370 0 0 {name=lc22 lab=fc_n}
 C {lab_pin.sym} 2320 430 0 0 {name=lc23 lab=vss}
 C {lab_pin.sym} 2320 400 0 0 {name=lc24 lab=vss}
-C {sg13g2_pr/rsil.sym} 2600 0 0 0 {name=RCP[16:0] w=1e-6 l=2e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 2600 0 0 0 {name=RCP[16:0] w=1e-6 l=2.5e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2600 -30 0 0 {name=lc25 lab=sc_p,dcp[15:0]}
 C {lab_pin.sym} 2600 30 0 0 {name=lc26 lab=dcp[15:0],mc_p}
-C {sg13g2_pr/rsil.sym} 2700 0 0 0 {name=RCN[16:0] w=1e-6 l=2e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 2700 0 0 0 {name=RCN[16:0] w=1e-6 l=2.5e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2700 -30 0 0 {name=lc27 lab=mc_n,dcn[15:0]}
 C {lab_pin.sym} 2700 30 0 0 {name=lc28 lab=dcn[15:0],sc_n}
 C {sg13g2_pr/rsil.sym} 2600 200 0 0 {name=RCX[33:0] w=1e-6 l=11e-6 model=rsil body=vss spiceprefix=X b=0 m=1}

@@ -13,7 +13,7 @@ set sink_ng 2
 set switch_finger_w 2.0
 set switch_l 0.13
 set strip_w 1.0
-set strip_l 2.0
+set strip_l 2.5
 set extension_l 11.0
 
 # Drain and source contacts of the fold devices cover this share of the finger. The drain
