@@ -204,6 +204,8 @@ tails 24u to 48u                                  144        input -7.3 (ffhl)  
 tap 0.474 to 0.421 in both ranges                 185        tail 9.9 (ffhl)     tail -13.6 (ffhl)
 tails 72u, tap 0.396 in A and 0.448 in B, two     204        tail 6.7 (ffhl)     input 3.3 (ffhl),
 range B diode fingers, extension strips 11u                                      switch 2.2 (fs_hot)
+degeneration strips 2u to 2.5u                    204        tail 3.0 (ffhl)     tail 2.6 (ffhl),
+                                                                                 switch 3.9 (fs_hot)
 ================================================  =========  ==================  ====================
 
 Here ffhl is ff at 1.08 V and 105 C, the fast crossing row. The last line is the design.
@@ -215,16 +217,24 @@ Here ffhl is ff at 1.08 V and 105 C, the fast crossing row. The last line is the
   that lets the range A tap move. The tails' drains are the pairs' sources, so the fold nodes do not
   see them.
 - In range B the higher Gm took the on switches at fs_hot from 5.9 to -3.3 mV. The extension strips
-  went from 8 to 11 um (range B degeneration 5.5 times range A's), which gives about 4 mV back per
-  1 um. A second diode finger in range B lowers the tail share, so the fold nodes sit lower and the
-  inputs gain about 13 mV at ffhl, for about 9 mV of switch room. Six fingers would give the inputs
-  40 mV and leave the switches at -25 mV.
+  went from 8 to 11 um, which gives about 4 mV back per 1 um. With the final 2.5 um strips range
+  B's degeneration is 5.4 times range A's, against 5 before. A second diode finger in range B
+  lowers the tail share, so the fold nodes sit lower and the inputs gain about 13 mV at ffhl, for
+  about 9 mV of switch room. Six fingers would give the inputs 40 mV and leave the switches at
+  -25 mV.
 - Inputs of l=0.35u gave 6 mV more bb_cm and 8 mV more room, at a higher input offset, and were
   not taken.
+- The body tie raised range A's gain by about 0.8 dB, and the model's IM3 at fast_cold (model_a,
+  extracted core) went from -42.4 to -40.5 dBc against the specification's -40 dBc, because the
+  output stage sees the larger swing. Degeneration strips of 2.3 um read -41.4 dBc and 2.5 um
+  read -42.0 dBc with a model gain of -7.45 dB, about where the gain was before. The longer strips
+  also make the sources follow the gates more closely, which took the tails at ffhl from 6.7 to
+  3.0 mV.
 
-HR3 of hr_a at fs_hot went from 42.47 to 42.86 dBc with gm_array as a schematic, and reads
-41.95 dBc on the drawn and extracted core (41.8 dBc before). The fold sinks of range A at slow_hot,
-already open, went from -47.7 to -50.5 mV, because the fold nodes sit about 3 mV lower.
+HR3 of hr_a at fs_hot went from 42.47 to 42.86 dBc with gm_array as a schematic (2 um strips), and
+reads 41.89 dBc on the drawn and extracted core of the final design (41.8 dBc before). The fold
+sinks of range A at slow_hot, already open, read -47.6 mV (-47.7 mV before). With 2 um strips they
+had fallen to -50.5 mV, because the higher Gm swings the fold nodes further.
 
 bb_cm is a node of 90 to 340 kohm. The drivers' common-mode loops sense it with MOS gates, and the
 margin benches load it with 2 pF and step 20 nA out of it and into it. The figures below are from
