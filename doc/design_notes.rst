@@ -307,7 +307,7 @@ With the body-tied inputs each fold row holds one n-well for every run of column
 cell side, tied by its own n-tap to that side's source line. A dummy input takes the well of its
 neighbour towards the centre, and its tap ties every terminal to that source net, so the
 extraction drops it as a shorted dummy. The tails at 72 um and the 11 um extension strips make the
-cell 179 x 326 um. The range-switch row has a two-finger dummy switch at each end, with every
+cell 179 x 327 um. The range-switch row has a two-finger dummy switch at each end, with every
 terminal on the row's n-tap.
 
 Interleaving the p and n sides
