@@ -474,7 +474,7 @@ Layout
 
    * - .. image:: gm_array.png
      - .. image:: quad_array.png
-   * - gm_array, 179 x 327 um
+   * - gm_array, 178 x 327 um
      - quad_array, 55 x 59 um
 
 Both pictures are drawn by ``make layout-png`` from the GDS that ``make layout`` writes.

@@ -307,7 +307,7 @@ With the body-tied inputs each fold row holds one n-well for every run of column
 cell side, tied by its own n-tap to that side's source line. A dummy input takes the well of its
 neighbour towards the centre, and its tap ties every terminal to that source net, so the
 extraction drops it as a shorted dummy. The tails at 72 um and the 11 um extension strips make the
-cell 179 x 327 um. The range-switch row has a two-finger dummy switch at each end, with every
+cell 178 x 327 um. The range-switch row has a two-finger dummy switch at each end, with every
 terminal on the row's n-tap.
 
 Interleaving the p and n sides
@@ -364,9 +364,22 @@ total                                                                      0.91
 ========================================================  ===============  ==========
 
 The outer rows carry 0.56 mA and reach 0.74 mV, with 13.5 um more of the vertical. The highest
-densities are 0.15 mA/um on the Metal2 strap, 0.12 mA/um on the verticals and 9 uA a Via1 cut. The
-tails' vdd tracks in the tail rows are still 0.3 um Metal2 with about 165 uA each and were not
-resized.
+densities are 0.15 mA/um on the Metal2 strap, 0.12 mA/um on the verticals and 9 uA a Via1 cut.
+
+The tails are fed the same way. Each tail row takes up to 11 tails of 15.4 uA (170 uA) from a
+0.3 um Metal2 track, which alone would drop 3.8 mV over its 136 um. A 3 um Metal3 strap over each
+track, with a Via2 cut every 1.2 um, runs into an 8 um vdd vertical whose pin sits midway down the
+four tail pairs (45.3 um apart):
+
+========================================================  ===============  ==========
+Segment                                                   Resistance       Drop (mV)
+========================================================  ===============  ==========
+tail source contact to its track, one Via1 cut            20 ohm, 7.7 uA   0.15
+strap and track, 136 um, fed at one end (I R / 2)         4.2 ohm          0.36
+vertical, outer pair to pin, 0.34 mA over 45.3 um and     0.58 and 0.29    0.40
+0.68 mA over 22.7 um                                      ohm
+total                                                                      0.91
+========================================================  ===============  ==========
 
 Extracted netlists and the solver
 ---------------------------------

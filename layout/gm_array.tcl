@@ -48,6 +48,8 @@ set strip_track_pitch 1.0
 set vertical_w 0.6
 set vertical_pitch 1.2
 set rail_w 6.0
+set vdd_w 8.0
+set tail_strap_w 3.0
 set column_line_w 0.3
 set column_line_offset 1.7
 set centre_line_offset 2.3
@@ -294,11 +296,20 @@ set array_half [expr {max(max($fold_half, $strip_half), $tail_half) + 1.5}]
 
 set right_nets {vdd vss vbp vbn bb_p bb_n sa_p sa_n sb_p sb_n sc_p sc_n}
 set left_nets {range_sel ma_p ma_n mb_p mb_n mc_p mc_n}
+proc rail_width {net} {
+    global rail_w vdd_w vertical_w
+    return [dict get [list vdd $vdd_w vss $rail_w] $net]
+}
+proc vertical_width {net} {
+    global vertical_w
+    return [expr {$net in {vdd vss} ? [rail_width $net] : $vertical_w}]
+}
 set right_x {}
-set x [expr {$array_half + 1.0}]
+set x [expr {$array_half + 1.0 - $rail_w / 2.0}]
 foreach net $right_nets {
-    dict set right_x $net $x
-    set x [expr {$x + ($net in {vdd vss} ? $rail_w + 0.6 : $vertical_pitch)}]
+    set w [vertical_width $net]
+    dict set right_x $net [expr {$x + $w / 2.0}]
+    set x [expr {$x + $w + ($net in {vdd vss} ? 0.6 : $vertical_pitch - $vertical_w)}]
 }
 set left_vss_x [expr {-$array_half - 1.0 - $rail_w / 2.0 + 0.3}]
 set left_x {}
@@ -687,6 +698,16 @@ foreach pair $pairs {
     track vbp -$edge $edge $vbp_bottom
     track vdd -$edge $edge [dict get $track_y vdd_upper]
     track vdd -$edge $edge [dict get $track_y vdd_lower]
+
+    # Tail supply: a Metal3 strap over each vdd track, with a Via2 cut every 1.2 um, into the vdd
+    # vertical. The design notes give the drop.
+    foreach rail {vdd_upper vdd_lower} {
+        set ry [dict get $track_y $rail]
+        hwire m3 -$edge [dict get $right_x vdd] $ry $tail_strap_w
+        for {set vx [expr {-$edge + 0.4}]} {$vx < $edge - 0.2} {set vx [expr {$vx + 1.2}]} {
+            via via2 $vx $ry 0.2 0.2 0.05
+        }
+    }
     foreach net $s_nets {track $net -$edge $edge [dict get $track_y $net]}
     tap_stripe n [expr {-$tail_half - 1}] [expr {$tail_half + 1}] $ntap_y
     set y $ntap_y
@@ -867,18 +888,20 @@ rect nwell [expr {-$array_half + 0.5}] [expr {$switch_top + 0.5}] [expr {$x + 0.
 set array_bottom [expr {$ntap_y - 0.9}]
 
 # Verticals on Metal3 at both edges, each from its highest tie to its lowest. The vss pins sit
-# midway down the fold rows, so no row's sink current runs more than half the rows' height.
+# midway down the fold rows and the vdd pin midway down the tail rows, so no row's current runs
+# more than half its region's height.
 
 set vss_pin_top [expr {([tcl::mathfunc::max {*}$return_ys] + [tcl::mathfunc::min {*}$return_ys]) / 2.0 + 0.5}]
 
 dict for {net ys} $ties {
     set x [expr {[dict exists $right_x $net] ? [dict get $right_x $net] : [dict get $left_x $net]}]
-    set w [expr {$net in {vdd vss} ? $rail_w : $vertical_w}]
+    set w [vertical_width $net]
     set top [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
     set bottom [expr {min([tcl::mathfunc::min {*}$ys] - 0.3, $top - 1.0)}]
     vwire m3 $x $bottom $top $w
     set pin_top $top
     if {$net eq "vss"} {set pin_top $vss_pin_top}
+    if {$net eq "vdd"} {set pin_top [expr {($tail_region_top + $tail_region_bottom) / 2.0 + 0.5}]}
     pin $net metal3 [expr {$x - $w / 2.0}] [expr {$pin_top - 1.0}] [expr {$x + $w / 2.0}] $pin_top
 }
 
@@ -899,6 +922,7 @@ for {set r 0} {$r < $fold_rows} {incr r} {
     lappend sinks_per_row $n
 }
 puts "return rows [lsort -real $return_ys], sinks $sinks_per_row, fold edge $fold_half, vss verticals $left_vss_x [dict get $right_x vss], pin top $vss_pin_top"
+puts "tail rows from $tail_region_top to $tail_region_bottom, tail edge $tail_half, vdd vertical [dict get $right_x vdd]"
 save gm_array
 gds write gm_array.gds
 quit -noprompt

@@ -83,7 +83,7 @@ datasheet, doc/datasheet.rst, gives every figure with its run, the supply curren
 over the corners, and the curves.
 
 Both drawn cells are clean in DRC and LVS (`signoff run signoff/gm_array.toml` and
-`signoff/quad_array.toml`). gm_array is 179 x 327 um, and its cells' DC transconductance ratios
+`signoff/quad_array.toml`). gm_array is 178 x 327 um, and its cells' DC transconductance ratios
 on the extracted netlist read within 1e-7 % of 17/12 and 1 (the capacitance-only extraction
 leaves out the metal between strips). quad_array is 55 x 59 um, and its eight LO lines'
 capacitance spreads by at most 0.84% (slow_hot).
