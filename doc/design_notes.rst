@@ -236,8 +236,8 @@ reads 41.89 dBc on the drawn and extracted core of the final design (41.8 dBc be
 sinks of range A at slow_hot, already open, read -47.6 mV (-47.7 mV before). With 2 um strips they
 had fallen to -50.5 mV, because the higher Gm swings the fold nodes further. Over the 20
 mismatch samples at tt, hr_a reads a worst HR3 of 36.6 dBc and HR5 of 40.3 dBc (37.7 and 41.9 dBc
-before). The new devices in bias_ref shift every sample's draws, so these are not the same 20
-samples as before.
+before). The netlists have new and resized devices, so each seed draws a different set of values
+and these are not the same 20 samples as before.
 
 bb_cm is a node of 90 to 340 kohm. The drivers' common-mode loops sense it with MOS gates, and the
 margin benches load it with 2 pF and step 20 nA out of it and into it. The figures below are from
