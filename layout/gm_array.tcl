@@ -297,7 +297,7 @@ set array_half [expr {max(max($fold_half, $strip_half), $tail_half) + 1.5}]
 set right_nets {vdd vss vbp vbn bb_p bb_n sa_p sa_n sb_p sb_n sc_p sc_n}
 set left_nets {range_sel ma_p ma_n mb_p mb_n mc_p mc_n}
 proc rail_width {net} {
-    global rail_w vdd_w vertical_w
+    global rail_w vdd_w
     return [dict get [list vdd $vdd_w vss $rail_w] $net]
 }
 proc vertical_width {net} {
@@ -404,7 +404,7 @@ proc input_wells {r source_x source_y ntap_y fold_y} {
 # Via1 cuts, and arrays of Via2 cuts into the vss verticals at both edges. The design notes
 # give the current and the drop.
 proc return_strap {y edge} {
-    global right_x left_vss_x rail_w ties
+    global right_x left_vss_x rail_w ties return_ys
     set right_vss_x [dict get $right_x vss]
     rect m1 -$edge [expr {$y - 0.45}] $edge [expr {$y + 1.3}]
     rect m2 [expr {$left_vss_x - $rail_w / 2.0}] [expr {$y - 0.4}] [expr {$right_vss_x + $rail_w / 2.0}] [expr {$y + 1.2}]
@@ -422,7 +422,6 @@ proc return_strap {y edge} {
         }
     }
     dict lappend ties vss [expr {$y + 3.2}] [expr {$y - 2.2}]
-    global return_ys
     lappend return_ys $y
 }
 
