@@ -234,10 +234,29 @@ Here ffhl is ff at 1.08 V and 105 C, the fast crossing row. The last line is the
 HR3 of hr_a at fs_hot went from 42.47 to 42.86 dBc with gm_array as a schematic (2 um strips), and
 reads 41.89 dBc on the drawn and extracted core of the final design (41.8 dBc before). The fold
 sinks of range A at slow_hot, already open, read -47.6 mV (-47.7 mV before). With 2 um strips they
-had fallen to -50.5 mV, because the higher Gm swings the fold nodes further. Over the 20
-mismatch samples at tt, hr_a reads a worst HR3 of 36.6 dBc and HR5 of 40.3 dBc (37.7 and 41.9 dBc
-before). The netlists have new and resized devices, so each seed draws a different set of values
-and these are not the same 20 samples as before.
+had fallen to -50.5 mV, because the higher Gm swings the fold nodes further.
+
+Other rows on the final design, each from one ``signoff sim`` run with gm_array and quad_array
+extracted, against the last CI run of the design before:
+
+=================================  =========  =================  =================
+Figure                             Corner     Before             Now
+=================================  =========  =================  =================
+hr_a HR3 / HR5 (dBc)               fs_hot     41.8 / 46.9        41.9 / 47.0
+hr_a HR3 / HR5 (dBc), idd (mA)     tt         46.4 / 50.0, 4.87  46.3 / 49.1, 4.88
+hr_b HR3 / HR5 (dBc), idd (mA)     tt         51.9 / 50.9, 1.16  51.5 / 50.5, 1.16
+cg_a per sideband (dB)             fast_cold  -7.5               -7.2
+cg_b per sideband (dB)             fast_cold  -6.8               -7.3
+model_a IM3 (dBc)                  fast_cold  -42.4              -42.0
+model_match_a / _b (dB)            tt         0.34 / 0.05        0.29 / 0.03
+hr_a worst of 20, HR3 / HR5 (dBc)  tt         37.7 / 41.9        36.6 / 40.3
+hr_b worst of 20, HR3 / HR5 (dBc)  tt         39.1 / 42.2        35.9 / 40.8
+core_cap spread (%)                worst      0.9                1.6
+=================================  =========  =================  =================
+
+The netlists have new and resized devices, so each seed draws a different set of values and the
+20 samples are not the same ones as before. The range B worst of 20 is 3.2 dB lower, close to the
+worst of 300 samples of the design before (35.8 dBc), and we have not run the 300 samples again.
 
 bb_cm is a node of 90 to 340 kohm. The drivers' common-mode loops sense it with MOS gates, and the
 margin benches load it with 2 pF and step 20 nA out of it and into it. The figures below are from
