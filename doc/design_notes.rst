@@ -232,7 +232,7 @@ Here ffhl is ff at 1.08 V and 105 C, the fast crossing row. The last line is the
   3.0 mV.
 
 HR3 of hr_a at fs_hot went from 42.47 to 42.86 dBc with gm_array as a schematic (2 um strips), and
-reads 41.89 dBc on the drawn and extracted core of the final design (41.8 dBc before). The fold
+reads 41.88 dBc on the drawn and extracted core of the final design (41.8 dBc before). The fold
 sinks of range A at slow_hot, already open, read -47.6 mV (-47.7 mV before). With 2 um strips they
 had fallen to -50.5 mV, because the higher Gm swings the fold nodes further.
 
