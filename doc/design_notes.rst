@@ -210,6 +210,111 @@ them at every corner alike or more at the fast ones. The rows margin_sink_a and
 transient_sink_a are therefore recorded as out of reach with these four attempts, and stand
 open in signoff/pending with their best figures.
 
+bb_cm at 200 mV
+---------------
+
+The first replica put bb_cm at 94 mV in range A at slow_cold (150 mV at slow_hot, 195 mV at
+fs_hot). With a full-scale input and the driver's common mode 50 mV low, bb_n then has to sit at
+-56 mV, which no driver on the same supply can reach. A driver's output stage wants about 50 mV
+from either rail, so bb_cm must be at least 200 mV at every corner in both ranges, and the margin
+benches now print the baseband pins' distance from both rails as well as bb_cm.
+
+To first order bb_cm sits one PMOS threshold below the fold nodes, plus the input devices' room,
+and at slow_cold in range A the fold nodes are lowest and the threshold highest. The inputs'
+n-wells sat at vdd, about 0.4 V above their sources, which cost about 60 mV of body effect. We
+therefore put each cell side's inputs in their own n-well on their source net (sa_p and so on),
+and the replica's input device MPR in its own well on sr, so bb_cm still tracks the inputs' Vsg.
+
+The body tie alone gave 144 mV and took room from both ranges, because the sources now follow the
+gates one for one and the pair's Gm rose about 10%, so the fold nodes swing further at full scale.
+The steps, on margin_a and margin_b with gm_array as a schematic (the extracted core reads within
+0.01 mV), were:
+
+================================================  =========  ==================  ====================
+Change                                            bb_cm A    Tightest, range A   Tightest, range B
+                                                  slow_cold  (mV)                (mV)
+================================================  =========  ==================  ====================
+first replica                                     94         input 10.8 (ffhl)   input 1.0 (ffhl)
+inputs and MPR body-tied                          144        input -4.5 (ffhl)   input -18.7 (ffhl)
+tails 24u to 48u                                  144        input -7.3 (ffhl)   input -20.4 (ffhl)
+tap 0.474 to 0.421 in both ranges                 185        tail 9.9 (ffhl)     tail -13.6 (ffhl)
+tails 72u, tap 0.396 in A and 0.448 in B, two     204        tail 6.7 (ffhl)     input 3.3 (ffhl),
+range B diode fingers, extension strips 11u                                      switch 2.2 (fs_hot)
+degeneration strips 2u to 2.5u                    204        tail 3.0 (ffhl)     tail 2.6 (ffhl),
+                                                                                 switch 3.9 (fs_hot)
+================================================  =========  ==================  ====================
+
+Here ffhl is ff at 1.08 V and 105 C, the fast crossing row. The last line is the design.
+
+- The tap trades the tail's room for the input's one for one, and only range A needs the higher
+  bb_cm, so a PMOS on range_sel shorts the top five of the 26 upper segments in range A. Range B
+  keeps its tap near the centre of its own, narrower window.
+- Tails at three times the width bring their Vdsat at fs_hot from 217 to 169 mV, which is the room
+  that lets the range A tap move. The tails' drains are the pairs' sources, so the fold nodes do not
+  see them.
+- In range B the higher Gm took the on switches at fs_hot from 5.9 to -3.3 mV. The extension strips
+  went from 8 to 11 um, which gives about 4 mV back per 1 um. With the final 2.5 um strips range
+  B's degeneration is 5.4 times range A's, against 5 before. A second diode finger in range B
+  lowers the tail share, so the fold nodes sit lower and the inputs gain about 13 mV at ffhl, for
+  about 9 mV of switch room. Six fingers would give the inputs 40 mV and leave the switches at
+  -25 mV.
+- Inputs of l=0.35u gave 6 mV more bb_cm and 8 mV more room, at a higher input offset, and were
+  not taken.
+- The body tie raised range A's gain by about 0.8 dB, and the model's IM3 at fast_cold (model_a,
+  extracted core) went from -42.4 to -40.5 dBc against the specification's -40 dBc, because the
+  output stage sees the larger swing. Degeneration strips of 2.3 um read -41.4 dBc and 2.5 um
+  read -42.0 dBc with a model gain of -7.45 dB, about where the gain was before. The longer strips
+  also make the sources follow the gates more closely, which took the tails at ffhl from 6.7 to
+  3.0 mV.
+
+HR3 of hr_a at fs_hot went from 42.47 to 42.86 dBc with gm_array as a schematic (2 um strips), and
+reads 41.88 dBc on the drawn and extracted core of the final design (41.8 dBc before). The fold
+sinks of range A at slow_hot, already open, read -47.6 mV (-47.7 mV before). With 2 um strips they
+had fallen to -50.5 mV, because the higher Gm swings the fold nodes further.
+
+Other rows on the final design, each from one ``signoff sim`` run with gm_array and quad_array
+extracted, against the last CI run of the design before:
+
+=================================  =========  =================  =================
+Figure                             Corner     Before             Now
+=================================  =========  =================  =================
+hr_a HR3 / HR5 (dBc)               fs_hot     41.8 / 46.9        41.9 / 47.0
+hr_a HR3 / HR5 (dBc), idd (mA)     tt         46.4 / 50.0, 4.87  46.3 / 49.1, 4.88
+hr_b HR3 / HR5 (dBc), idd (mA)     tt         51.9 / 50.9, 1.16  51.5 / 50.5, 1.16
+cg_a per sideband (dB)             fast_cold  -7.5               -7.2
+cg_b per sideband (dB)             fast_cold  -6.8               -7.3
+model_a IM3 (dBc)                  fast_cold  -42.4              -42.0
+model_match_a / _b (dB)            tt         0.34 / 0.05        0.29 / 0.03
+hr_a worst of 20, HR3 / HR5 (dBc)  tt         37.7 / 41.9        36.6 / 40.3
+hr_b worst of 20, HR3 / HR5 (dBc)  tt         39.1 / 42.2        35.9 / 40.8
+core_cap spread (%)                worst      0.9                1.6
+=================================  =========  =================  =================
+
+The netlists have new and resized devices, so each seed draws a different set of values and the
+20 samples are not the same ones as before. The range B worst of 20 is 3.2 dB lower, close to the
+worst of 300 samples of the design before (35.8 dBc), and we have not run the 300 samples again.
+
+bb_cm is a node of 90 to 340 kohm. The drivers' common-mode loops sense it with MOS gates, and the
+margin benches load it with 2 pF and step 20 nA out of it and into it. The figures below are from
+``signoff sim`` of margin_a and margin_b at the five corners, with gm_array and quad_array
+extracted:
+
+=========  ===========  =============  ==========  ===========  =============  ==========
+Corner     bb_cm A      Pins A, least  Load shift  bb_cm B      Pins B, least  Load shift
+           (mV)         (mV)           A (mV)      (mV)         (mV)           B (mV)
+=========  ===========  =============  ==========  ===========  =============  ==========
+tt         394.8        244.8          2.2         507.3        357.3          5.0
+slow_cold  203.8        53.8           2.3         298.8        148.8          5.5
+slow_hot   259.8        109.8          2.8         389.5        239.5          7.0
+fast_cold  549.7        399.7          1.7         650.1        500.1          3.4
+fs_hot     300.9        150.9          2.5         432.8        282.8          5.5
+=========  ===========  =============  ==========  ===========  =============  ==========
+
+The pins are taken over the full-scale input and the common mode at bb_cm and 50 mV either side,
+and the 50 mV is meant to hold the driver's own error and the load shift together. At the fast
+crossings the pins keep at least 175 mV (A) and 276 mV (B). The 2 pF does not enter the DC shift,
+and the node settles within about 1 us (340 kohm and 2 pF) after a step of the leakage.
+
 What sets the worst mismatch sample
 -----------------------------------
 
@@ -255,6 +360,84 @@ pin. Its fold wire is 2.1 fF a unit, equal within 1.4%, in 162 x 224 um. quad_ar
 2.0 fF a finger. On the extracted core, core_cap reads 14.1 fF a unit on every fold net
 (spread 0.5%), against 11.8 fF on the schematic with the first estimates, and hr_a at fs_hot
 reads 42.1 dBc extracted against 42.5 dBc on the schematic.
+
+With the body-tied inputs each fold row holds one n-well for every run of columns of the same
+cell side, tied by its own n-tap to that side's source line. A dummy input takes the well of its
+neighbour towards the centre, and its tap ties every terminal to that source net, so the
+extraction drops it as a shorted dummy. The tails at 72 um and the 11 um extension strips make the
+cell 178 x 327 um. The range-switch row has a two-finger dummy switch at each end, with every
+terminal on the row's n-tap.
+
+Interleaving the p and n sides
+------------------------------
+
+Each cell's p and n sides sit in different column pairs, so a gradient that is symmetric about
+the centre becomes a p-n offset. The rms distances from the centre are 14.5 and 28.1 um for cell
+A, 45.5 and 54.1 um for B and 20.4 and 36.6 um for C (from the slot map, 4.66 um columns and
+13.54 um rows). We drew an interleave and took it out again:
+
+- A pair of columns held the p and n sides of one cell, alternating by row and swapped between
+  the two columns, so both sides had the same rms distance (20.6, 50.0 and 27.5 um) and no linear
+  gradient between them. Each side got its own Metal3 gate and source lines, each pair its own
+  spines, and the slot that is not under its spine crossed to it on Metal4 above the fold bar for
+  p and below it for n. DRC and LVS were clean and the gm_ratio rows met. With the fold links
+  padded again the spread was 0.47%, but the fold capacitance rose from 11.3 to 12.2 fF a unit
+  at fs_hot and hr_a at fs_hot read HR3 of 41.13 dBc extracted, against 41.99 dBc for the same
+  core without the interleave.
+- Sharing the first pair's spines, with the second pair's slots reaching them on Metal4 below
+  the inputs, raised cells A and C to 12.4 fF a unit before padding. Alternating whole columns
+  (p and n of a cell in every other column, one spine a side) raised cell C to 12.35 fF a unit
+  before padding, so neither was simulated further.
+
+The 0.86 dB is more than the 8% of capacitance explains (about 0.2 dB by the earlier figures), so
+the crossing hops and the p and n spines side by side probably couple the two fold nodes of a
+cell. The interleaved drawing is kept in the history of layout/gm_array.tcl, and the drawn cell
+keeps one side a column pair, because HR3 at fs_hot is the thinnest of the locked rows.
+
+The sink return path
+--------------------
+
+The extraction is capacitance only, so no bench sees a drop in a supply or return path, and we
+size that wiring by hand against the kit's tech LEF (Metal1 0.135 ohm/sq and 1 mA/um, Metal2 and
+Metal3 0.103 ohm/sq and 2 mA/um, 20 ohm and 0.4 mA a Via1 or Via2 cut). The first drawing returned
+2.86 mA of sink current on one 0.5 um Metal1 stripe a row, tied by single cuts to a 1.0 um Metal3
+vertical at the right edge. That is 1.75 mA/um on Metal1 and 2.86 mA/um on Metal3, and it lifted the
+sink sources by 7 to 14 mV, which took 14 to 18% of the fold current.
+
+Each fold row now returns its sinks on a 1.75 um Metal1 strap and a 1.6 um Metal2 strap over its
+p-tap, joined by a Via1 cut every 0.8 um. Both straps reach 6 um Metal3 verticals at both edges
+through 121 Via2 cuts each, and the vss pins sit on those verticals midway down the fold rows. The
+rows hold 16, 25, 25 and 16 sinks, and we take 35 uA a sink (82 sinks, 2.87 mA). The worst case is
+the middle of a 25-sink row (0.875 mA):
+
+========================================================  ===============  ==========
+Segment                                                   Resistance       Drop (mV)
+========================================================  ===============  ==========
+sink source contact to its Metal2 stub, 2 Via1 cuts       10 ohm, 17.5 uA  0.18
+strap, 126 um, both ends tied, uniform load (I R / 8)     4.4 ohm          0.49
+strap end to the vertical on wide Metal2, each side       0.21 ohm         0.09
+121 Via2 cuts, each side                                  0.17 ohm         0.07
+vertical, row to pin, 6.3 um, both rows of that half      0.11 ohm         0.08
+total                                                                      0.91
+========================================================  ===============  ==========
+
+The outer rows carry 0.56 mA and reach 0.74 mV, with 13.5 um more of the vertical. The highest
+densities are 0.15 mA/um on the Metal2 strap, 0.12 mA/um on the verticals and 9 uA a Via1 cut.
+
+The tails are fed the same way. Each tail row takes up to 11 tails of 15.4 uA (170 uA) from a
+0.3 um Metal2 track, which alone would drop 3.8 mV over its 136 um. A 3 um Metal3 strap over each
+track, with a Via2 cut every 1.2 um, runs into an 8 um vdd vertical whose pin sits midway down the
+four tail pairs (45.3 um apart):
+
+========================================================  ===============  ==========
+Segment                                                   Resistance       Drop (mV)
+========================================================  ===============  ==========
+tail source contact to its track, one Via1 cut            20 ohm, 7.7 uA   0.15
+strap and track, 136 um, fed at one end (I R / 2)         4.2 ohm          0.36
+vertical, outer pair to pin, 0.34 mA over 45.3 um and     0.58 and 0.29    0.40
+0.68 mA over 22.7 um                                      ohm
+total                                                                      0.91
+========================================================  ===============  ==========
 
 Carrier leak of the drawn quads
 -------------------------------
@@ -587,12 +770,16 @@ cg_a        176     120
 cg_b        346     120
 lo_a        54      60
 lo_b        89      60
-margin_a    11      10
+margin_a    10      10
+margin_b    8       10
 ==========  ======  ====================================================
 
 The harmonic, gain and LO benches are over the plan. Their steps are set by the edges of the
 clock receiver and flip-flops rather than by the sampling, as the first cut's runs showed. A
 run of cg_b with its step limit doubled took as long as one without the change.
+
+margin_a and margin_b were timed again, one run alone, after they gained the bb_cm load steps (two
+more operating points each): 10.0 s and 8.1 s of CPU at tt.
 
 The benches added with the model and the logic, timed the same way at tt while other runs
 shared the machine: model_a 35 to 47 s, model_b 47 s, model_match_a 194 s, model_match_b 217 s,
