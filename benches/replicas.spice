@@ -9,7 +9,7 @@
 .param rep_sink_w = 7u rep_sink_l = 1.5u rep_sink_ng = 2
 .param rep_switch_w = 5.1u rep_switch_ng = 17
 .param rep_follower_w = 20u rep_follower_ng = 4
-.param rep_fsink_w = 52.5u rep_fsink_ng = 15
+.param rep_fsink_w = 42u rep_fsink_ng = 12
 
 vrep vdd_rep 0 {vdd}
 
