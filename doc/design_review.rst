@@ -5,7 +5,10 @@ The plan was read before any design work by reviewers who had no part in it and 
 requirements and the plan. They worked concrete cases through it and reported the faults they
 could show (cases 1 to 10). The first transistor-level cut was then read the same way, with its
 netlists, its waveforms and stress runs made outside CI (cases 11 to 20), and the revised plan
-once more (cases 21 to 26). Each entry below gives the failing case, its severity, the fix (or
+once more (cases 21 to 26). The built design, with every row met on the extracted core, was
+read again with its netlists, waveforms, drawn cells and model and with stress runs outside CI
+(cases 27 to 38), and the plan for the interface and the quadrature mode once more (cases 39 to
+43). Each entry below gives the failing case, its severity, the fix (or
 the reason for none) and the test or run that covers it. "Run" means the bench or test exists
 and runs in CI today; "make" names a make target that is run once and recorded in the design
 notes. The drawn gm_array and quad_array are simulated extracted in every bench.
@@ -198,3 +201,127 @@ notes. The drawn gm_array and quad_array are simulated extracted in every bench.
      - moderate
      - The lo benches run the whole mixer, with the baseband at bb_cm.
      - Run: lo_a and lo_b.
+   * - 27
+     - The counter uses both clock edges, so the 45 and 135 degree pairs move one for one with the
+       clock's duty. At fs_hot a clock high time 3 ps short (49.56%) read HR3 39.6 dBc.
+     - serious
+     - A duty corrector in clk_rx. Two designs were tried and neither holds every corner yet
+       (design notes, "Duty corrector"), so the receiver has none and the duty rows stand open.
+     - Run: lo_duty_a and lo_duty_b step the duty 49, 51, 49% at every corner (duty_spacing,
+       duty_settle and duty_overshoot rows); hr_a at fs_hot at 49% and 51% (hr3_a_duty,
+       hr5_a_duty); lo_offset_a over 20 samples (duty_residual_mismatch_a). All in pending.
+   * - 28
+     - bb_cm was 94 mV at slow_cold, so a full-scale input with bb_cm 50 mV low needed a baseband
+       pin below ground.
+     - serious
+     - Input devices with their n-wells on their own sources, in the cells and in the replica,
+       tails of 72 um, and a replica tap that range_sel moves from 0.396 (A) to 0.448 (B) of
+       the switch Vgs. bb_cm is at least 200 mV at every corner.
+     - Run: margin_a and margin_b print bb_cm and the lowest and highest baseband pin at full
+       scale with bb_cm off by 50 mV (rows bb_cm_a, bb_cm_b, bb_pins_a, bb_pins_b and their ff
+       crossings).
+   * - 29
+     - bb_cm is a node of 90 to 340 kohm, sensed in the benches by an ideal source, and no load
+       was stated.
+     - moderate
+     - The allowed load is the sense gates of two drivers: 2 pF and 20 nA of leakage either
+       way, which move it by at most 10 mV.
+     - Run: the margin benches load bb_cm so and print its shift (rows bb_cm_load_a,
+       bb_cm_load_b).
+   * - 30
+     - The bias input returned to vss in the benches, so the supply rows left out its 50 uA, and
+       range B then read 1.215 mA.
+     - moderate
+     - The benches source ibias from vdd. The follower sinks went from 15 to 12 bias fingers.
+     - Run: idd_b on hr_b at tt.
+   * - 31
+     - Each LO track in quad_array faced the output track of its own polarity, so zero baseband
+       left a carrier of -34.5 dB at tt and -26 dBc at slow_hot.
+     - serious
+     - The output tracks swap levels at the centre of each row, and grounded shields beside quad
+       B's fold risers balance their coupling.
+     - Run: carrier_a and carrier_b from the gain benches at every corner; quad_array's own row
+       lo_out_imbalance.
+   * - 32
+     - gm_array returned 2.86 mA of sink current on one 0.5 um Metal1 stripe a row and single
+       vias, lifting the sink sources by 7 to 14 mV that the extraction cannot show.
+     - serious
+     - Sinks return on Metal1 and Metal2 straps into 6 um vss verticals at both edges with via
+       arrays, tails are fed from Metal3 straps into an 8 um vdd vertical, each at most 0.91 mV
+       of drop by calculation.
+     - The calculation in the design notes ("Drawn cells and their fold wiring"); DRC and LVS
+       of gm_array.
+   * - 33
+     - Each cell's p and n sides sit in different columns, so a gradient symmetric about the
+       centre becomes an offset.
+     - moderate
+     - Not fixed. An interleave by rows within column pairs was drawn clean but cost 0.86 dB of
+       HR3 at fs_hot through fold capacitance, and was taken out.
+     - The 20-sample mismatch rows; the attempt is in the design notes.
+   * - 34
+     - layout/reduce.py merged a cell side's 12 or 17 instances into one device, so their
+       mismatch was drawn once.
+     - moderate
+     - The fingers are split into as many devices as the schematic has instances on the same
+       nets.
+     - Run: the 20-sample rows on the split netlist; the worst before and after are in the design
+       notes ("Extracted devices per schematic instance").
+   * - 35
+     - The model's output-path .ac injected its test current at cell A's fold nodes, and two fit
+       branches fell back to "no pole".
+     - moderate
+     - The test current goes into the load nodes, and a response that no pole fits stops the
+       bench.
+     - Run: model_match_a and model_match_b; pytest cases for both branches and for the
+       worst-of pick and sign check of the match.
+   * - 36
+     - After the README's first line, make spectrum failed in a fresh clone.
+     - moderate
+     - The Makefile makes its own Python environment and every target depends on what it needs.
+     - Run: CI runs make spectrum, then make check, in a fresh clone.
+   * - 37
+     - The fold sinks leave saturation at each commutation at tt with 1.08 V (-3 mV), and by
+       -89 mV with a full-scale tone at slow_hot.
+     - serious
+     - A fourth attempt, switches in isolated p-wells, raised the sinks but took the switches and
+       input devices out of saturation at fs_hot. Both sink rows are out of reach with four
+       recorded attempts.
+     - Run: margin_sink_a and transient_sink_a, printed as unmet.
+   * - 38
+     - With the quads' gate loads doubled on the LO lines, HR3 at fs_hot fell from 41.80 to
+       41.33 dBc, so the undrawn LO lines carry part of the margin.
+     - moderate
+     - Waits for the LO generator's layout.
+     - Not covered yet.
+   * - 39
+     - With the Q quads in place of dummies, lo0 and lo90 would lose channel charge that lo45
+       keeps, about 1.0 to 1.7 ps of spacing.
+     - serious
+     - Planned for the quadrature mode: every line the same number of fingers with a channel in
+       each mode.
+     - Waits for the quadrature mode.
+   * - 40
+     - A 1 uA load on bb_cm moves its tap by the whole 10 mV allowance, and a stiff divider
+       would put range B at about 1.4 mA.
+     - serious
+     - As 29. The driver senses bb_cm with a MOS gate, so no buffer is needed.
+     - Run: bb_cm_load_a and bb_cm_load_b.
+   * - 41
+     - A duty corrector settles on its own offset, 4.8 mV of sensed signal for the whole
+       0.2 degree, and an unclamped control winds up while the clock stands.
+     - moderate
+     - Sense devices of 10 um2 and a bounded control in the corrector designs; neither design
+       holds every corner yet.
+     - Run: duty_residual_mismatch_a over 20 samples; lo_a and lo_b stop and restart the clock.
+   * - 42
+     - Parallel strips that halve range A's load give range B 284 ohm in place of 556 ohm.
+     - moderate
+     - Planned for the quadrature mode: two identical full load strings.
+     - Waits for the quadrature mode.
+   * - 43
+     - CI took 130 to 159 CPU minutes before the Q path, which adds about 45% to every
+       whole-mixer bench.
+     - serious
+     - hr_b at the gain benches' tolerances was tried and rejected (HR moved by up to 12 dB at
+       fast_cold). CI's time is recorded in the README.
+     - Run: CI timed from a fresh clone.
