@@ -40,10 +40,11 @@ bb_cm           output     Common-mode reference for the baseband driver, a repl
                            device and a switch, at least 200 mV at every corner. A node of 90 to
                            340 kohm for the drivers' loops to sense with MOS gates: up to 2 pF
                            and 20 nA of leakage either way move it by at most 10 mV
-clk_p, clk_n    input      LO clock at four times the IF, rail to rail, 50% duty
+clk_p, clk_n    input      LO clock at four times the IF, rail to rail, differential duty within
+                           50 +- 0.2%, because the receiver does not correct duty yet
 rst_n           input      Asynchronous. Low holds the counter at 0000
 range_sel       input      Static. Low selects range A, high selects range B
-ibias           input      50 uA into a diode-connected NMOS
+ibias           input      50 uA into a diode-connected NMOS, drawn from vdd
 out_p, out_n    output     IF output of the source followers
 ==============  =========  ========================================================================
 
@@ -61,7 +62,8 @@ Temperature                -40 to 105 C
 IF, range A                327.6 to 367.6 MHz, clock 1310.4 to 1470.4 MHz
 IF, range B                40 to 50 MHz, clock 160 to 200 MHz
 Clock source               each of clk_p and clk_n through 50 ohm, 10 to 90% edges of 6% of the period
-Bias                       50 uA into ibias
+Clock duty                 50%; each 1% off moves the 45 and 135 degree pairs by 0.9 degree of the IF
+Bias                       50 uA into ibias from vdd, counted in the supply current
 Baseband common mode       held at bb_cm within 50 mV either way by the driver's common-mode loop
 Baseband source            200 ohm on each of bb_p and bb_n
 Load                       0.3 pF on each of out_p and out_n (the next mixer's input)
