@@ -733,6 +733,20 @@ because the kit's length-of-diffusion terms follow the finger count of each devi
 the 1565 coupling capacitors under 0.1 fF (43 fF in all) saved nothing, so the time is in the
 device models, not in the matrix.
 
+The split changes the mismatch the sign-off sees. Over the same 20 fixed-seed samples at tt,
+with everything else as in the design at that point (the first quads and transconductor), the
+worst HR3 and HR5 read:
+
+=======  ====================  ====================
+Range    Merged devices        Split devices
+=======  ====================  ====================
+A        37.96 / 42.77 dBc     37.51 / 41.31 dBc
+B        39.07 / 42.50 dBc     36.90 / 40.28 dBc
+=======  ====================  ====================
+
+Range B loses more, because its units run at a quarter of the current, deeper in weak inversion,
+where a unit's threshold mismatch weighs more.
+
 Harmonic benches at the gain benches' tolerances
 ------------------------------------------------
 
