@@ -1,5 +1,7 @@
 # gm_array: transconductor units of cells A, B and C in common centroid, with their rsil degeneration
 
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
 # Device sizes (total width, length, fingers)
 set tail_w 72.0
 set tail_l 2.0
@@ -65,71 +67,10 @@ set link_order {fa_p fb_p fc_p fa_n fb_n fc_n}
 # any change of sizes, rows or columns.
 set fold_padding {fa_p 58 fa_n 43 fb_p 43 fb_n 0 fc_p 59 fc_n 33}
 
-# Magic saves cells by name in the current folder, so work in the build folder.
-# A load would read the last run's cells from disk and draw over them, so delete them first.
-file mkdir build/layout
-cd build/layout
-foreach old [glob -nocomplain gm_*.mag gm_array.gds] {file delete $old}
-
-# Geometry helpers
-
-proc um {v} {
-    return [format %.3f [expr {round($v / 0.005) * 0.005}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {lassign [list $x1 $x2] x2 x1}
-    if {$y1 > $y2} {lassign [list $y1 $y2] y2 y1}
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-# A via cut box with metal around it on both layers
-proc via {cut x y {wx 0.2} {wy 0.2} {margin 0.05}} {
-    set below [dict get {via1 m1 via2 m2 via3 m3 via4 m4} $cut]
-    set above [dict get {via1 m2 via2 m3 via3 m4 via4 m5} $cut]
-    set hx [expr {$wx / 2.0}]
-    set hy [expr {$wy / 2.0}]
-    rect $below [expr {$x - $hx - $margin}] [expr {$y - $hy - $margin}] [expr {$x + $hx + $margin}] [expr {$y + $hy + $margin}]
-    rect $above [expr {$x - $hx - $margin}] [expr {$y - $hy - $margin}] [expr {$x + $hx + $margin}] [expr {$y + $hy + $margin}]
-    rect $cut [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
-}
-
-# Pads in a stack are 0.4 um square, because a lone 0.3 um pad is under the metal's minimum area
-proc via_stack {x y from to} {
-    set cuts {via1 via2 via3 via4}
-    for {set level $from} {$level < $to} {incr level} {
-        via [lindex $cuts [expr {$level - 1}]] $x $y 0.2 0.2 0.1
-    }
-}
-
-proc hwire {layer x1 x2 y w} {
-    rect $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}]
-}
-
-proc vwire {layer x y1 y2 w} {
-    rect $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2
-}
-
-proc place {cell x y} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    getcell $cell child 0 0
-}
+build_folder {gm_*.mag gm_array.gds}
 
 # Ports take their index from the schematic's order; inner nets get a plain label
 set port_order {bb_p bb_n fa_p fa_n fb_p fb_n fc_p fc_n vbp vbn range_sel vdd vss}
-
-proc pin {name layer x1 y1 x2 y2} {
-    global port_order
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    set index [lsearch $port_order $name]
-    if {$index >= 0} {
-        select area label
-        port make [expr {$index + 1}]
-        select clear
-    }
-}
 
 # MOS unit cells. Each is drawn once by the kit's generator and placed many times.
 # The finger width is rounded to the 10 nm grid, because the kit's cells lose their contacts off it.
@@ -140,12 +81,8 @@ proc finger_width {w ng} {
 
 proc mos_cell {name kind w l nf gate {cover 100}} {
     set top [expr {$gate eq "top"}]
-    set params [dict merge [sg13g2::${kind}_defaults] [list w $w l $l nf $nf guard 0 diffcov $cover \
-        topc $top botc [expr {!$top}] viasrc 0 viadrn 0 viagate 0 doports 0 conn_gates 1]]
-    load $name -quiet
-    box values 0 0 0 0
-    sg13g2::${kind}_draw $params
-    save $name
+    device_cell $name $kind [list w $w l $l nf $nf guard 0 diffcov $cover \
+        topc $top botc [expr {!$top}] viasrc 0 viadrn 0 viagate 0 doports 0 conn_gates 1]
     set ext_top [expr {$top ? 0.37 : 0.18}]
     set ext_bottom [expr {$top ? 0.18 : 0.37}]
     set yc [expr {-($ext_top - $ext_bottom) / 2.0}]
@@ -271,10 +208,7 @@ foreach {cell n} $units {
 set switch_dummy [mos_cell gm_switch_d sg13_lv_pmos $switch_finger_w $switch_l 2 bottom]
 
 proc strip_cell {name w l} {
-    load $name -quiet
-    box values 0 0 0 0
-    sg13g2::rsil_draw [dict merge [sg13g2::rsil_defaults] [list w $w l $l bar 0 guard 0 vias 0 doports 0]]
-    save $name
+    device_cell $name rsil [list w $w l $l bar 0 guard 0 vias 0 doports 0]
     return [expr {$l / 2.0 + 0.2}]
 }
 set strip_end [strip_cell gm_strip $strip_w $strip_l]
@@ -554,7 +488,7 @@ for {set r 0} {$r < $fold_rows} {incr r} {
         hwire m2 [tcl::mathfunc::min {*}$source_xs] $s_x $source_y 0.3
         via via2 $s_x $source_y 0.2 0.2 0.1
         foreach {line_net line_x line_y} [list $bb_net $bb_x $gate_y $s_net $s_x $source_y] {
-            set key $line_net,[um $line_x]
+            set key $line_net,[snap $line_x]
             if {![dict exists $column_lines $key]} {dict set column_lines $key $line_y}
         }
     }

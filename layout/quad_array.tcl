@@ -1,5 +1,7 @@
 # quad_array: switching quads in rows interleaved in common centroid, LO dummies at the row ends
 
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
 # Device sizes (um)
 set finger_width 0.3
 set finger_length 0.13
@@ -45,99 +47,27 @@ set out_bar_y {out_p 3.5 out_n 4.2}
 set dum_slot 1
 set strap_width 0.5
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-file mkdir $root/build/layout
-cd $root/build/layout
-foreach cell {quad_array quad_array_sw quad_array_bias quad_array_sink} {
-    file delete -force $cell.mag
-}
+build_folder {quad_array*.mag}
 
 set port_order {out_p out_n fa_p fa_n fb_p fb_n fc_p fc_n lo0_p lo0_n lo45_p lo45_n lo90_p lo90_n lo135_p lo135_n vbn vdd vss}
 
-proc snap {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
-    paint $layer
-}
-
-proc hline {layer x1 x2 y height} {
-    rect $layer [expr {min($x1, $x2)}] [expr {$y - $height / 2}] [expr {max($x1, $x2)}] [expr {$y + $height / 2}]
-}
-
-proc vline {layer x y1 y2 width} {
-    rect $layer [expr {$x - $width / 2}] [expr {min($y1, $y2)}] [expr {$x + $width / 2}] [expr {max($y1, $y2)}]
-}
-
-# The kit's via procedures read the box in internal units (0.005 um)
-proc via {level x y} {
-    set x [expr {round($x * 200.0)}]
-    set y [expr {round($y * 200.0)}]
-    units internal
-    box values [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
-    switch $level {
-        1 {sg13g2::via1_draw vert}
-        2 {sg13g2::via2_draw}
-        3 {
-            # Metal3 of a stack alone is under its minimum area
-            sg13g2::via3_draw
-            box grow c 20
-            paint m3
-            paint m4
-        }
-    }
-    units microns
-}
-
-proc pin {net layer x1 y1 x2 y2} {
-    global port_order
-    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
-    label $net c $layer
-    select area label
-    port make [expr {[lsearch $port_order $net] + 1}]
-    select clear
-}
-
-proc layer_box {layer} {
-    select clear
-    box values -50 -50 50 50
-    select area $layer
-    set found [select bbox]
-    select clear
-    return $found
-}
-
-proc place {cell x y} {
-    box values [snap $x] [snap $y] [snap $x] [snap $y]
-    getcell $cell child 0 0
-}
-
 # Device cells
 units microns
-set nmos [sg13g2::sg13_lv_nmos_defaults]
 set plain {topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 guard 0 doports 0 conn_gates 0}
 
-load quad_array_sw
-sg13g2::sg13_lv_nmos_draw [dict merge $nmos $plain [list w $finger_width l $finger_length nf 2]]
+device_cell quad_array_sw sg13_lv_nmos [dict merge $plain [list w $finger_width l $finger_length nf 2]]
 set diffusion [layer_box ndiff]
 set contact [layer_box ndiffc]
 set gate_contact [layer_box polycont]
 set poly [layer_box poly]
-save quad_array_sw
 
-load quad_array_bias
-sg13g2::sg13_lv_nmos_draw [dict merge $nmos $plain [list w $bias_width l $finger_length nf 1]]
+device_cell quad_array_bias sg13_lv_nmos [dict merge $plain [list w $bias_width l $finger_length nf 1]]
 set bias_contact [layer_box ndiffc]
 set bias_gate [layer_box polycont]
-save quad_array_bias
 
-load quad_array_sink
-sg13g2::sg13_lv_nmos_draw [dict merge $nmos $plain [list w $sink_width l $sink_length nf $sink_fingers]]
+device_cell quad_array_sink sg13_lv_nmos [dict merge $plain [list w $sink_width l $sink_length nf $sink_fingers]]
 set sink_contact [layer_box ndiffc]
 set sink_gate [layer_box polycont]
-save quad_array_sink
 
 # Row geometry relative to the device origin
 set finger_pitch [expr {$finger_length + 0.38}]
@@ -270,15 +200,15 @@ for {set row 0} {$row < $row_count} {incr row} {
                 default {set side left}
             }
             set ys [expr {$y + [lindex $low_y [level_of $net $low_nets $side]]}]
-            vline m1 $xs [expr {$y + $contact_bottom + 0.05}] [expr {$ys - 0.15}] 0.26
-            via 1 $xs $ys
+            vwire m1 $xs [expr {$y + $contact_bottom + 0.05}] [expr {$ys - 0.15}] 0.26
+            kit_via via1 $xs $ys
             dict lappend reach $net/$side $xs
         }
         foreach offset [list [expr {-$finger_pitch / 2}] [expr {$finger_pitch / 2}]] net [lrange $nets 3 4] {
             set xg [expr {$x + $offset}]
             set yg [expr {$y + [lindex $high_y [lsearch $high_nets $net]]}]
-            vline m1 $xg [expr {$y + $gate_top - 0.16}] [expr {$yg + 0.15}] 0.26
-            via 1 $xg $yg
+            vwire m1 $xg [expr {$y + $gate_top - 0.16}] [expr {$yg + 0.15}] 0.26
+            kit_via via1 $xg $yg
         }
     }
 
@@ -287,10 +217,10 @@ for {set row 0} {$row < $row_count} {incr row} {
         set x [slot_x $slot]
         place quad_array_sw $x $y
         foreach offset [list -$finger_pitch 0 $finger_pitch] {
-            vline m1 [expr {$x + $offset}] [expr {$y + $strip_below}] [expr {$y + $contact_bottom + 0.05}] 0.26
+            vwire m1 [expr {$x + $offset}] [expr {$y + $strip_below}] [expr {$y + $contact_bottom + 0.05}] 0.26
         }
         foreach offset [list [expr {-$finger_pitch / 2}] [expr {$finger_pitch / 2}]] {
-            vline m1 [expr {$x + $offset}] [expr {$y + $gate_top - 0.16}] [expr {$y + $strip_above}] 0.26
+            vwire m1 [expr {$x + $offset}] [expr {$y + $gate_top - 0.16}] [expr {$y + $strip_above}] 0.26
         }
     }
 
@@ -308,8 +238,8 @@ for {set row 0} {$row < $row_count} {incr row} {
             set left [expr {max(-$row_end + 0.5, $left - $extension)}]
             set right [expr {min($row_end - 0.5, $right + $extension)}]
         }
-        hline m2 $left $right $ty $track_height
-        via 2 $strap $ty
+        hwire m2 $left $right $ty $track_height
+        kit_via via2 $strap $ty
     }
 
     # LO tracks run out to their connectors, p lines to the left and n lines to the right
@@ -317,9 +247,9 @@ for {set row 0} {$row < $row_count} {incr row} {
     foreach net $high_nets level {0 1} {
         set ty [expr {$y + [lindex $high_y $level]}]
         if {[string match *_p $net]} {
-            hline m2 -$channel_end $inner $ty $track_height
+            hwire m2 -$channel_end $inner $ty $track_height
         } else {
-            hline m2 -$inner $channel_end $ty $track_height
+            hwire m2 -$inner $channel_end $ty $track_height
         }
     }
 }
@@ -328,25 +258,26 @@ for {set row 0} {$row < $row_count} {incr row} {
 set shields [list $channel_inner [expr {$channel_inner + 5 * $connector_pitch}]]
 for {set row 0} {$row <= $row_count} {incr row} {
     set y [expr {[row_y $row] + $strip_below}]
-    hline psd -$strip_end $strip_end $y 0.3
-    hline psc [expr {-$strip_end + 0.07}] [expr {$strip_end - 0.07}] $y 0.16
-    hline m1 -$strip_end $strip_end $y 0.32
-    hline m2 -$channel_end $channel_end $y 0.3
+    hwire psd -$strip_end $strip_end $y 0.3
+    hwire psc [expr {-$strip_end + 0.07}] [expr {$strip_end - 0.07}] $y 0.16
+    hwire m1 -$strip_end $strip_end $y 0.32
+    hwire m2 -$channel_end $channel_end $y 0.3
     for {set x [expr {-$strip_end + 0.5}]} {$x < $strip_end} {set x [expr {$x + 2.0}]} {
-        via 1 $x $y
+        kit_via via1 $x $y
     }
     foreach x [list -$vss_x $vss_x] {
-        via 2 $x $y
+        kit_via via2 $x $y
     }
     foreach x $shields {
         foreach xs [list -$x $x] {
-            via 2 $xs $y
-            via 3 $xs $y
+            # A lone Metal3 pad of the kit's size is under the minimum area
+            kit_via via2 $xs $y
+            via via3 $xs $y 0.2 0.2 0.1
         }
     }
 }
 foreach x [list -$vss_x $vss_x] {
-    vline m3 $x $bottom_strip $top_strip $strap_width
+    vwire m3 $x $bottom_strip $top_strip $strap_width
 }
 
 # Fold pins, jogs and risers; every riser climbs to the top strip, so every row is crossed alike
@@ -359,11 +290,11 @@ foreach {net pin} $fold_pin {
         set level [dict get $jog_level $net]
         rect m3 [expr {$pin - $fold_pin_width / 2}] 0 [expr {$pin + $fold_pin_width / 2}] [expr {$level + 0.25}]
         set outward [expr {$pin < $x ? -1 : 1}]
-        hline m3 [expr {$pin + $outward * [dict get $jog_extension $net]}] $x $level [dict get $jog_width $net]
-        vline m3 $x [expr {$level - 0.25}] $riser_top $width
+        hwire m3 [expr {$pin + $outward * [dict get $jog_extension $net]}] $x $level [dict get $jog_width $net]
+        vwire m3 $x [expr {$level - 0.25}] $riser_top $width
     } else {
         rect m3 [expr {$pin - $fold_pin_width / 2}] 0 [expr {$pin + $fold_pin_width / 2}] 1.0
-        vline m3 $x 0 $riser_top $width
+        vwire m3 $x 0 $riser_top $width
     }
     pin $net m3 [expr {$pin - 0.5}] 0 [expr {$pin + 0.5}] 0.5
 }
@@ -384,9 +315,9 @@ foreach net {fa_p fa_n fc_p fc_n} side {-1 1 -1 1} {
     lappend shields_x [expr {$edge + $side * ($gap + $shield_width / 2)}]
 }
 foreach x $shields_x {
-    vline m3 $x [expr {$bottom_strip - 0.3}] [expr {$top_strip + 0.2}] $shield_width
+    vwire m3 $x [expr {$bottom_strip - 0.3}] [expr {$top_strip + 0.2}] $shield_width
     for {set row 0} {$row <= $row_count} {incr row} {
-        via 2 $x [expr {[row_y $row] + $strip_below}]
+        kit_via via2 $x [expr {[row_y $row] + $strip_below}]
     }
 }
 
@@ -394,45 +325,45 @@ foreach x $shields_x {
 set active_bottom [expr {[row_y 1] + [lindex $low_y end] - 0.3}]
 set dum_y [expr {$top_strip + 0.8}]
 foreach x [list -$out_x $out_x] {
-    vline m3 $x $active_bottom [expr {$top_strip + 5.0}] $strap_width
+    vwire m3 $x $active_bottom [expr {$top_strip + 5.0}] $strap_width
 }
 set far_top [expr {$top_strip + [dict get $out_bar_y out_n] + 0.25}]
 foreach x [list -$out_far_x $out_far_x] {
-    vline m3 $x $active_bottom $far_top $strap_width
+    vwire m3 $x $active_bottom $far_top $strap_width
 }
 foreach net {out_p out_n} {
     set y [expr {$top_strip + [dict get $out_bar_y $net]}]
     set ends [list [strap_x $net left] [strap_x $net right]]
-    hline m2 [expr {[tcl::mathfunc::min {*}$ends] - 0.15}] [expr {[tcl::mathfunc::max {*}$ends] + 0.15}] $y 0.3
+    hwire m2 [expr {[tcl::mathfunc::min {*}$ends] - 0.15}] [expr {[tcl::mathfunc::max {*}$ends] + 0.15}] $y 0.3
     foreach x $ends {
-        via 2 $x $y
+        kit_via via2 $x $y
     }
 }
 foreach x [list -$dum_x $dum_x] {
-    vline m3 $x [expr {[row_y 0] + [lindex $low_y 0] - 0.3}] [expr {$dum_y + 0.15}] $strap_width
-    via 2 $x $dum_y
+    vwire m3 $x [expr {[row_y 0] + [lindex $low_y 0] - 0.3}] [expr {$dum_y + 0.15}] $strap_width
+    kit_via via2 $x $dum_y
 }
-hline m2 -$dum_x $dum_x $dum_y 0.3
+hwire m2 -$dum_x $dum_x $dum_y 0.3
 
 # LO connectors on Metal4, all the full height, between shields
 set connector_bottom [expr {$bottom_strip - 0.3}]
 set top_edge [expr {$top_strip + 5.0}]
 foreach x $shields {
     foreach xs [list -$x $x] {
-        vline m4 $xs $connector_bottom $top_edge 0.3
+        vwire m4 $xs $connector_bottom $top_edge 0.3
     }
 }
 foreach phase {0 45 90 135} index {1 2 3 4} {
     foreach side {p n} sign {-1 1} {
         set x [expr {$sign * ($channel_inner + $index * $connector_pitch)}]
-        vline m4 $x $connector_bottom $top_edge 0.3
+        vwire m4 $x $connector_bottom $top_edge 0.3
         pin lo${phase}_$side m4 [expr {$x - 0.15}] [expr {$top_edge - 0.3}] [expr {$x + 0.15}] $top_edge
         for {set row 0} {$row < $row_count} {incr row} {
             if {[lindex $row_phase $row] != $phase} continue
             set near [expr {($side eq "p") == ($row < $row_count / 2)}]
             set ty [expr {[row_y $row] + [lindex $high_y [expr {$near ? 0 : 1}]]}]
-            via 2 $x $ty
-            via 3 $x $ty
+            kit_via via2 $x $ty
+            via via3 $x $ty 0.2 0.2 0.1
         }
     }
 }
@@ -448,33 +379,33 @@ place quad_array_sink $sink_x $sink_y
 set bias_offset [expr {$finger_length / 2 + 0.19}]
 
 set sink_pitch [expr {$sink_length + 0.38}]
-vline m1 [expr {$bias_x + $bias_offset}] $contact_y [expr {$dum_y - 0.15}] 0.26
-via 1 [expr {$bias_x + $bias_offset}] $dum_y
+vwire m1 [expr {$bias_x + $bias_offset}] $contact_y [expr {$dum_y - 0.15}] 0.26
+kit_via via1 [expr {$bias_x + $bias_offset}] $dum_y
 for {set i 0} {$i <= $sink_fingers} {incr i} {
     set x [expr {$sink_x + ($i - $sink_fingers / 2.0) * $sink_pitch}]
     if {$i % 2} {
-        vline m1 $x $contact_y [expr {$dum_y - 0.15}] 0.26
-        via 1 $x $dum_y
+        vwire m1 $x $contact_y [expr {$dum_y - 0.15}] 0.26
+        kit_via via1 $x $dum_y
     } else {
-        vline m1 $x $top_strip $contact_y 0.26
+        vwire m1 $x $top_strip $contact_y 0.26
     }
 }
 
 set gate_y [expr {$bias_y + [lindex $bias_gate 3]}]
 set vdd_y [expr {$gate_y + 0.6}]
 set drain_x [expr {$bias_x - $bias_offset}]
-vline m1 $drain_x $contact_y [expr {$vdd_y + 0.15}] 0.26
+vwire m1 $drain_x $contact_y [expr {$vdd_y + 0.15}] 0.26
 rect m1 [expr {$drain_x - 0.13}] [expr {$gate_y - 0.16}] [expr {$bias_x + 0.13}] $gate_y
-via 1 $drain_x $vdd_y
-hline m2 [expr {$drain_x - 1.0}] [expr {$drain_x + 0.15}] $vdd_y 0.3
+kit_via via1 $drain_x $vdd_y
+hwire m2 [expr {$drain_x - 1.0}] [expr {$drain_x + 0.15}] $vdd_y 0.3
 pin vdd m2 [expr {$drain_x - 1.0}] [expr {$vdd_y - 0.15}] [expr {$drain_x - 0.7}] [expr {$vdd_y + 0.15}]
 
 set sink_gate_y [expr {$sink_y + [lindex $sink_gate 3]}]
 set vbn_y [expr {$sink_gate_y + 0.6}]
 rect m1 [expr {$sink_x + [lindex $sink_gate 0]}] [expr {$sink_gate_y - 0.16}] [expr {$sink_x + [lindex $sink_gate 2]}] $sink_gate_y
-vline m1 $sink_x [expr {$sink_gate_y - 0.16}] [expr {$vbn_y + 0.15}] 0.26
-via 1 $sink_x $vbn_y
-hline m2 [expr {$sink_x - 0.15}] [expr {$sink_x + 1.0}] $vbn_y 0.3
+vwire m1 $sink_x [expr {$sink_gate_y - 0.16}] [expr {$vbn_y + 0.15}] 0.26
+kit_via via1 $sink_x $vbn_y
+hwire m2 [expr {$sink_x - 0.15}] [expr {$sink_x + 1.0}] $vbn_y 0.3
 pin vbn m2 [expr {$sink_x + 0.7}] [expr {$vbn_y - 0.15}] [expr {$sink_x + 1.0}] [expr {$vbn_y + 0.15}]
 
 # Outputs and vss labelled at the top
