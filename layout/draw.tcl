@@ -53,9 +53,9 @@ proc via_stack {x y from to} {
     }
 }
 
-# One cut drawn by the kit, with its least enclosure: each pad stretched one way only. The
-# kit's via procedures read the box in internal units (5 nm). Via1 is drawn with its Metal1
-# pad along y, the way device stubs run.
+# One cut drawn by the kit with its least enclosure, each pad stretched in one direction. The
+# kit's procedures read the box in internal units (5 nm), and Via1 takes its Metal1 pad along
+# y, the way the device stubs run.
 proc kit_via {cut x y} {
     set x [expr {round($x * 200.0)}]
     set y [expr {round($y * 200.0)}]
