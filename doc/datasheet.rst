@@ -75,12 +75,13 @@ rst_n                      low for at least one clock period. It may rise at any
 Performance
 -----------
 
-Every figure comes from one of the runs below, made with ``signoff sim`` on this design. In
-all of them gm_array and quad_array are simulated extracted from their drawn layouts (Magic's
-extraction with the fingers of each device merged, wire capacitance included), and the rest of
-the mixer as schematics with junction areas and estimated wire loads. The tables call this
-the extracted core. "Worst" is over the five corners of the specification, and the corner is
-given.
+Every figure comes from the sign-off run in the table below unless its Run column names
+another. In the sign-off run gm_array and quad_array are simulated extracted from their drawn
+layouts (Magic's extraction with the fingers of each device merged per schematic instance, wire
+capacitance included), and the rest of the mixer as schematics with junction areas and
+estimated wire loads. The tables call this the extracted core, and signoff prints its rows as
+"on the schematic" because part of the mixer is a schematic. "Worst" is over the five corners
+of the specification, and the corner is given.
 
 ===========  ===========  ================================================  =============================
 Corner       Process      Supply and temperature                            rsil and cmim
@@ -99,26 +100,22 @@ fs_hot       fs           1.08 V, 105 C                                     typi
    * - Run
      - Command
      - Output folder
-   * - corners
-     - ``signoff sim signoff/azohrmixer.toml hr_a hr_b --corner
-       tt,slow_cold,slow_hot,fast_cold,fs_hot --samples 0 -j 2 --out build/datasheet-corners``
-     - build/datasheet-corners
-   * - benches
-     - ``signoff sim signoff/azohrmixer.toml cg_a cg_b lo_a lo_b margin_a margin_b core_cap
-       --samples 0 -j 2 --out build/datasheet-rest``, each row at its own corners
-     - build/datasheet-rest
+   * - sign-off
+     - ``.ci/run`` from a fresh clone of commit 0f5537e, which runs ``make spectrum`` and then
+       ``make check``. ``make check`` ends with ``signoff run signoff/azohrmixer.toml``, every
+       bench at its rows' corners. It took 1666 s of wall time and 155 CPU minutes on 8 cores
+     - build/signoff/azohrmixer of that clone
    * - gain sweep
-     - ``make cg-sweep``, cg_a and cg_b at tt with the tone at 1, 2, 4 and 8 x IF/32
+     - ``make cg-sweep``, cg_a and cg_b at tt with the tone at 1, 2, 4 and 8 x IF/32, run on the
+       design of commit b5fcd41 and not run again on this design
      - build/cg-sweep
    * - mismatch
-     - ``make mismatch-300``, hr_a and hr_b at tt over 300 mismatch samples with fixed seeds
+     - ``make mismatch-300``, hr_a and hr_b at tt over 300 mismatch samples with fixed seeds, run
+       on the design of commit b5fcd41 and not run again on this design
      - build/mismatch-300
-   * - sign-off
-     - ``.ci/run`` from a fresh clone of commit b5fcd41, whose ``make check`` ends with
-       ``signoff run signoff/azohrmixer.toml``, every bench at its rows' corners
-     - build/signoff/azohrmixer of that clone
    * - IM3 check
-     - ``make im3-transistor``, the range A two-tone run on the transistors at fast_cold
+     - ``make im3-transistor``, the range A two-tone run on the transistors at fast_cold, run on
+       the design of commit b5fcd41 and not run again on this design
      - build/im3-transistor
 
 .. list-table:: Performance
@@ -131,160 +128,155 @@ fs_hot       fs           1.08 V, 105 C                                     typi
      - Worst
      - Run
      - Netlist
-   * - HR3, range A at 367.6 MHz, 100 mV differential DC input
+   * - HR3, range A at 367.6 MHz, 100 mV differential DC input (hr3_a)
      - at least 40 dBc
-     - 46.4 dBc
-     - 41.8 dBc (fs_hot)
-     - corners
+     - 45.2 dBc
+     - 41.2 dBc (fs_hot)
+     - sign-off
      - extracted core
-   * - HR5, range A
+   * - HR5, range A (hr5_a)
      - at least 40 dBc
-     - 50.0 dBc
-     - 46.9 dBc (fs_hot)
-     - corners
+     - 49.9 dBc
+     - 47.8 dBc (slow_hot)
+     - sign-off
      - extracted core
-   * - HR3, range B at 50 MHz
+   * - HR3, range B at 50 MHz (hr3_b)
      - at least 40 dBc
-     - 51.9 dBc
-     - 47.4 dBc (fs_hot)
-     - corners
+     - 50.5 dBc
+     - 46.0 dBc (fs_hot)
+     - sign-off
      - extracted core
-   * - HR5, range B
+   * - HR5, range B (hr5_b)
      - at least 40 dBc
-     - 50.9 dBc
-     - 47.2 dBc (slow_hot)
-     - corners
+     - 50.2 dBc
+     - 46.6 dBc (slow_hot)
+     - sign-off
      - extracted core
-   * - HR3 at the worst of 20 mismatch samples, range A at tt, untrimmed
+   * - HR3 at the worst of 20 mismatch samples, range A at tt, untrimmed (hr3_mismatch_a)
      - at least 32 dBc
-     - 43.1 dBc
-     - 37.7 dBc (sample 5)
-     - mismatch
+     - 45.7 dBc
+     - 38.9 dBc (sample 2)
+     - sign-off
      - extracted core
-   * - HR5 at the worst of 20 mismatch samples, range A
+   * - HR5 at the worst of 20 mismatch samples, range A (hr5_mismatch_a)
      - at least 32 dBc
-     - 47.3 dBc
-     - 41.9 dBc (sample 3)
-     - mismatch
+     - 47.0 dBc
+     - 42.8 dBc (sample 6)
+     - sign-off
      - extracted core
-   * - HR3 at the worst of 20 mismatch samples, range B
+   * - HR3 at the worst of 20 mismatch samples, range B (hr3_mismatch_b)
      - at least 32 dBc
-     - 44.1 dBc
-     - 39.1 dBc (sample 19)
-     - mismatch
+     - 46.6 dBc
+     - 36.8 dBc (sample 2)
+     - sign-off
      - extracted core
-   * - HR5 at the worst of 20 mismatch samples, range B
+   * - HR5 at the worst of 20 mismatch samples, range B (hr5_mismatch_b)
      - at least 32 dBc
-     - 51.1 dBc
-     - 42.2 dBc (sample 7)
-     - mismatch
+     - 48.1 dBc
+     - 42.8 dBc (sample 16)
+     - sign-off
      - extracted core
-   * - HR3 at the worst of 20 mismatch samples, stretch row (printed, gates nothing)
+   * - HR3 at the worst of 20 mismatch samples, stretch rows (printed, gate nothing)
      - at least 50 dBc
      -
-     - 37.7 dBc (A), 39.1 dBc (B), unmet
-     - mismatch
+     - 38.9 dBc (A), 36.8 dBc (B), missed
+     - sign-off
      - extracted core
-   * - Conversion gain, upper sideband, range A, 100 mV peak tone at IF/32
+   * - Conversion gain, upper sideband, range A, 100 mV peak tone at IF/32 (cg_usb_a)
      - at least -9 dB
-     - -6.74 dB
-     - -7.50 dB (fast_cold)
-     - benches
+     - -6.46 dB
+     - -7.23 dB (fast_cold)
+     - sign-off
      - extracted core
-   * - Conversion gain, lower sideband, range A
+   * - Conversion gain, lower sideband, range A (cg_lsb_a)
+     - at least -9 dB
+     - -6.41 dB
+     - -7.19 dB (fast_cold)
+     - sign-off
+     - extracted core
+   * - Conversion gain, upper sideband, range B (cg_usb_b)
      - at least -9 dB
      - -6.70 dB
-     - -7.47 dB (fast_cold)
-     - benches
+     - -7.29 dB (fast_cold)
+     - sign-off
      - extracted core
-   * - Conversion gain, upper sideband, range B
+   * - Conversion gain, lower sideband, range B (cg_lsb_b)
      - at least -9 dB
-     - -6.13 dB
-     - -6.76 dB (fast_cold)
-     - benches
+     - -6.70 dB
+     - -7.29 dB (fast_cold)
+     - sign-off
      - extracted core
-   * - Conversion gain, lower sideband, range B
-     - at least -9 dB
-     - -6.12 dB
-     - -6.77 dB (fast_cold)
-     - benches
+   * - Carrier leak, range A: output at the IF against the weaker sideband of the gain tone
+       (carrier_a)
+     - at most -50 dBc
+     - -62.9 dBc
+     - -61.0 dBc (fs_hot)
+     - sign-off
      - extracted core
-   * - Supply current of the whole mixer, range A at 367.6 MHz
+   * - Carrier leak, range B (carrier_b)
+     - at most -50 dBc
+     - -82.9 dBc
+     - -74.0 dBc (slow_hot)
+     - sign-off
+     - extracted core
+   * - Supply current of the whole mixer with ibias counted, range A at 367.6 MHz (idd_a)
      - at most 6 mA at tt
-     - 4.87 mA
+     - 4.82 mA
      - taken at tt only
-     - corners
+     - sign-off
      - extracted core
-   * - Supply current of the whole mixer, range B at 50 MHz
+   * - Supply current of the whole mixer with ibias counted, range B at 50 MHz (idd_b)
      - at most 1.2 mA at tt
-     - 1.16 mA
+     - 1.185 mA
      - taken at tt only
-     - corners
+     - sign-off
      - extracted core
-   * - LO states off the Johnson sequence, reset released at 8 (range A) and 12 (range B)
-       points of the clock period, clock stopped high and low
+   * - LO states off the Johnson sequence from reset release, range A and B clock
+       (lo_sequence_a, lo_sequence_b)
      - 0
      - 0
      - 0 in both ranges
-     - benches
+     - sign-off
      - extracted core
-   * - Clock edges to join the sequence from the forced state 0100
-     - at most 2
-     - 1
-     - 1 in both ranges
-     - benches
-     - extracted core
-   * - LO pair spacing error, worst of the 45, 90 and 135 degree pairs, range A
-     -
-     - 0.12 ps
-     - 0.24 ps (slow_hot)
-     - benches
-     - extracted core
-   * - LO pair spacing error, range B
-     -
-     - 0.13 ps
-     - 0.38 ps (slow_cold)
-     - benches
-     - extracted core
-   * - Spread of the fold capacitance per unit over the six fold nets
+   * - Spread of the fold capacitance per unit over the six fold nets (fold_cap_per_unit)
      - at most 3%
-     - 0.76%
-     - 0.94% (fs_hot)
-     - benches
+     - 1.40%
+     - 1.60% (fs_hot)
+     - sign-off
      - extracted core
-   * - IM3, range A, two baseband tones of 100 mV peak differential each
+   * - IM3, range A, two baseband tones of 100 mV peak differential each (im3_model_a)
      - at most -40 dBc
-     - -45.6 dBc
-     - -42.4 dBc (fast_cold)
+     - -45.3 dBc
+     - -42.1 dBc (fast_cold)
      - sign-off
      - model
    * - IM3, range A at fast_cold, the same two tones on the transistors
      -
-     - 
-     - -42.0 dBc
+     -
+     - -42.0 dBc, against the model's -42.4 dBc in the same design
      - IM3 check
      - extracted core
-   * - Output 1 dB compression, output sideband, peak differential, range A (stretch)
+   * - Output 1 dB compression, output sideband, peak differential, range A (op1db_a, stretch)
      - printed
-     - 167 mV
+     - 191 mV
      -
      - sign-off
      - model
-   * - Output 1 dB compression, range B (stretch)
+   * - Output 1 dB compression, range B (op1db_b, stretch)
      - printed
-     - 141 mV
+     - 145 mV
      -
      - sign-off
      - model
-   * - Model against transistors, largest sideband gain difference, range A
+   * - Model against transistors, largest sideband gain difference, range A (model_match_a)
      - at most 1 dB
-     - 0.34 dB
+     - 0.71 dB
      - taken at tt only
      - sign-off
      - model and extracted core
-   * - Model against transistors, range B
+   * - Model against transistors, range B (model_match_b)
      - at most 1 dB
-     - 0.05 dB
+     - 0.54 dB
      - taken at tt only
      - sign-off
      - model and extracted core
@@ -314,33 +306,31 @@ fs_hot       fs           1.08 V, 105 C                                     typi
      - sign-off
      - routed layout
 
-For the mismatch rows, "Typical" is the median of the 20 samples and "Worst" the worst
-sample. Samples 1 to 20 of the mismatch run carry the seeds of the sign-off's own 20, and the
-section on mismatch below gives all 300. The model's rows come from model_a, model_b,
-model_match_a and model_match_b, each of which fits the Verilog-A model again to block runs of
-the extracted core at its own corner. The gain benches were given looser solver tolerances
-(trtol 14, reltol 2e-3) after the benches run. The sign-off run reads every sideband gain within
-0.005 dB of the table.
+For the mismatch rows, "Typical" is the median of the 20 samples and "Worst" the worst sample.
+The model's rows come from model_a, model_b, model_match_a and model_match_b, each of which fits
+the Verilog-A model again to block runs of the extracted core at its own corner. The LO pair
+spacing and the clock edges needed to join the sequence from 0100 are not rows of the sign-off,
+and they were not run on this design. The clock duty rows (duty_spacing, duty_settle,
+duty_overshoot, duty_residual_mismatch_a, hr3_a_duty and hr5_a_duty) stand open and were not
+part of the sign-off run, because the receiver has no duty corrector yet.
 
 Supply current
 --------------
 
-The specification holds the supply current at tt. The other corners are given for
-information. At fast_cold, range B draws 1.255 mA, which is above the 1.2 mA that the
-specification sets at tt. The figures with the clock running are from the corners run (hr_a,
-hr_b, 100 mV DC input), and those with the clock stopped from the benches run (lo_a, lo_b,
-which read the same with the clock stopped high and low).
+The specification holds the supply current at tt, and the sign-off run takes it there only
+(idd_a and idd_b, from hr_a and hr_b with the 100 mV DC input and the clock running). The 50 uA
+of ibias is drawn from vdd and counted. The other corners and the current with the clock
+stopped were not run on this design.
 
-==========  =============  =============  ==================  ==================
-Corner      Range A (mA)   Range B (mA)   Range A, clock      Range B, clock
-                                          stopped (mA)        stopped (mA)
-==========  =============  =============  ==================  ==================
-tt          4.873          1.165          3.485               0.977
-slow_cold   4.406          1.035          3.212               0.870
-slow_hot    4.473          1.076          3.292               0.914
-fast_cold   5.283          1.255          3.689               1.055
-fs_hot      4.685          1.140          3.447               0.971
-==========  =============  =============  ==================  ==================
+==========  =============  =============
+Corner      Range A (mA)   Range B (mA)
+==========  =============  =============
+tt          4.824          1.185
+slow_cold   not run        not run
+slow_hot    not run        not run
+fast_cold   not run        not run
+fs_hot      not run        not run
+==========  =============  =============
 
 Headroom
 --------
@@ -349,7 +339,7 @@ Every device of the signal path should keep its Vds at or above its Vdsat. The m
 benches (margin_a, margin_b) hold rst_n low, so every quad steers one way, and take the least
 Vds less Vdsat of each device kind with the input at plus and minus 200 mV and bb_cm moved by
 -50, 0 and +50 mV. The fold sinks are also followed through each commutation in the harmonic
-benches, with their 100 mV input. The limit of every row is 0 mV.
+benches, with their 100 mV input. The limit of every row is 0 mV. Sign-off run, extracted core.
 
 .. list-table:: Vds less Vdsat (mV)
    :header-rows: 1
@@ -361,59 +351,84 @@ benches, with their 100 mV input. The limit of every row is 0 mV.
      - Range B, tt
      - Range B, worst
    * - PMOS tail
-     - 86.6
-     - 27.4 (fs_hot)
-     - 72.8
-     - 22.4 (fs_hot)
+     - 61.7
+     - 16.6 (fs_hot)
+     - 65.8
+     - 18.8 (fs_hot)
    * - PMOS input device
-     - 82.5
-     - 33.7 (fs_hot)
-     - 76.7
-     - 15.6 (fs_hot)
+     - 123.4
+     - 61.2 (fs_hot)
+     - 83.9
+     - 17.2 (fs_hot)
    * - NMOS fold sink
-     - 137.0
-     - -47.7 (slow_hot), unmet
-     - 337.4
-     - 170.9 (slow_hot)
+     - 136.4
+     - -47.6 (slow_hot), unmet
+     - 337.1
+     - 170.2 (slow_hot)
    * - On switch of the quads
-     - 187.0
+     - 186.0
      - 34.4 (fs_hot)
-     - 157.4
-     - 5.9 (fs_hot)
+     - 156.5
+     - 3.9 (fs_hot)
    * - Source follower
-     - 432.3
-     - 337.0 (fs_hot)
-     - 381.4
-     - 277.9 (fs_hot)
+     - 423.5
+     - 326.5 (fs_hot)
+     - 373.0
+     - 268.3 (fs_hot)
    * - Source follower sink
-     - 399.8
-     - 229.6 (slow_hot)
-     - 540.1
-     - 378.7 (slow_cold)
+     - 415.8
+     - 246.4 (slow_hot)
+     - 550.8
+     - 388.1 (slow_cold)
    * - Every kind at ff with 1.08 and 1.32 V, -40 and 105 C
      -
-     - 10.8 (1.08 V, 105 C)
+     - 3.0 (1.08 V, 105 C)
      -
-     - 1.0 (1.08 V, 105 C)
-   * - NMOS fold sink through commutation, 100 mV DC input (corners run)
-     - 92.0
-     - -72.0 (slow_hot), unmet
-     - 328.3
-     - 150.6 (slow_hot)
+     - 2.6 (1.08 V, 105 C)
+   * - NMOS fold sink through commutation, 100 mV DC input (hr_a, hr_b)
+     - 99.0
+     - -68.8 (slow_hot), unmet
+     - 328.7
+     - 150.8 (slow_hot)
 
-All rows but the last come from the benches run. The fold sinks of range A leave saturation
-at slow_hot, at full scale and in the dips at each commutation (-29.7 mV at slow_cold and
--16.4 mV at fs_hot as well). Both rows are recorded as out of reach and stand open in the
-sign-off with these figures, and the design notes keep the four attempts made on them ("Fold
-sinks at slow_hot"). HR3 and HR5 at
-slow_hot still meet their limits with 3.3 and 7.5 dB to spare.
+The fold sinks of range A leave saturation at slow_hot, at full scale and in the dips at each
+commutation, and the dips read -27.0 mV at slow_cold and -10.7 mV at fs_hot as well. signoff
+prints both rows unmet as out of reach, they stand open in signoff/pending, and the design notes
+keep the four attempts made on them ("Fold sinks at slow_hot"). HR3 and HR5 of range A at
+slow_hot still meet their limits with 3.6 and 7.8 dB to spare.
+
+bb_cm and the baseband pins
+---------------------------
+
+The margin benches also read bb_cm with no load, the least room of bb_p or bb_n to either rail
+at full scale with the common mode at bb_cm and 50 mV either side, and the shift of bb_cm when
+2 pF and 20 nA out of it or into it stand for the drivers' sense inputs. bb_cm must be at least
+200 mV, the pins must keep at least 50 mV, and the shift must stay within 10 mV. Sign-off run,
+extracted core, all in mV.
+
+==========  ==========  ==========  ==========  ==========  ==========  ==========
+Corner      bb_cm, A    Pins, A     Shift, A    bb_cm, B    Pins, B     Shift, B
+==========  ==========  ==========  ==========  ==========  ==========  ==========
+tt          394.8       244.8       2.2         507.3       357.3       5.0
+slow_cold   203.8       53.8        2.3         298.8       148.8       5.5
+slow_hot    259.8       109.8       2.8         389.5       239.5       7.0
+fast_cold   549.7       399.7       1.7         650.1       500.1       3.4
+fs_hot      300.9       150.9       2.5         432.8       282.8       5.5
+==========  ==========  ==========  ==========  ==========  ==========  ==========
+
+bb_cm therefore spans 203.8 to 549.7 mV in range A and 298.8 to 650.1 mV in range B over the
+corners, and the driver's common-mode loop has to follow it. At ff with 1.08 and 1.32 V, -40 and
+105 C the pins keep at least 175.3 mV in range A and 275.8 mV in range B, both at 1.08 V and
+-40 C.
 
 Mismatch
 --------
 
 The mismatch run simulates hr_a and hr_b at tt with 300 fixed-seed mismatch samples,
-untrimmed. Every run gave a value, and no sample fell below the specification's 32 dBc. The figures were printed by ``python3 -m measure.mismatch`` on the
-run's values.csv, which ``make mismatch-300`` calls after the simulation.
+untrimmed. It was made on the design of commit b5fcd41 and has not been run again on this
+design. Every run gave a value, and no sample fell below the specification's
+32 dBc. The figures were printed by ``python3 -m measure.mismatch`` on the run's values.csv,
+which ``make mismatch-300`` calls after the simulation.
 
 =====================  ============  ============  ============  ============
 Over 300 samples       HR3, A        HR5, A        HR3, B        HR5, B
@@ -427,7 +442,7 @@ Failed runs            0             0             0             0
 .. figure:: hr_mismatch.png
 
    HR3 and HR5 of both ranges over the 300 samples, in bins of 1 dB, with the specification's
-   32 dBc. Mismatch run, extracted core.
+   32 dBc. Mismatch run on the design of commit b5fcd41, extracted core.
 
 Curves
 ------
@@ -435,39 +450,45 @@ Curves
 .. figure:: hr_a_spectrum.png
 
    Differential output of hr_a at tt (range A at 367.6 MHz, 100 mV DC input), level of each
-   IF harmonic. Corners run, extracted core, drawn by ``make datasheet-png``.
+   IF harmonic. Run of an earlier design (the picture dates from commit 8b24f08), extracted
+   core.
 
 .. figure:: hr_b_spectrum.png
 
-   The same for hr_b (range B at 50 MHz). Corners run, extracted core.
+   The same for hr_b (range B at 50 MHz). Run of hr_a and hr_b at the five corners on the
+   design of commit b5fcd41, extracted core, drawn by ``make datasheet-png``.
 
-The 7th and 9th harmonics (and the 15th) are the ones an eight-step sine keeps, at -25.4
-and -30.3 dBc in range A and -18.5 and -21.9 dBc in range B. The even harmonics stay below
--58 dBc.
+The 7th and 9th harmonics (and the 15th) are the ones an eight-step sine keeps. In the corners
+run of the design of commit b5fcd41 they read -25.4 and -30.3 dBc in range A and -18.5 and
+-21.9 dBc in range B, and the even harmonics stayed below -58 dBc. The sign-off run of this
+design keeps no spectrum levels beyond HR3 and HR5.
 
 .. figure:: hr_corners.png
 
    HR3 and HR5 of both ranges at the five corners, with the specification's 40 dBc. Corners
-   run, extracted core, drawn by ``make datasheet-png`` from the run's values.csv.
+   run of the design of commit b5fcd41, extracted core, drawn by ``make datasheet-png`` from
+   the run's values.csv. The Performance table gives this design's figures.
 
 .. figure:: cg_sweep.png
 
    Conversion gain of each sideband at tt against the baseband tone, 100 mV peak, at 1, 2, 4
-   and 8 x IF/32. Gain sweep run, extracted core. The specification's -9 dB applies at IF/32.
+   and 8 x IF/32. Gain sweep run on the design of commit b5fcd41, extracted core. The
+   specification's -9 dB applies at IF/32.
 
-In range A the two sidebands part by 0.3 dB at IF/4 (91.9 MHz), and the upper one falls by
-0.1 dB from IF/32. In range B both stay within 0.03 dB of their value at IF/32.
+In that run the two sidebands of range A part by 0.3 dB at IF/4 (91.9 MHz), and the upper one
+falls by 0.1 dB from IF/32. In range B both stay within 0.03 dB of their value at IF/32.
 
 .. figure:: model_curves.png
 
    Left: the weaker output sideband against the amplitude of a baseband tone at IF/32, with the
    small-signal gain dashed, range A and B at tt. Right: the output about the IF with two
-   baseband tones of 100 mV peak each, range A at tt. Model, sign-off run, drawn by
-   ``make datasheet-png`` from the model benches' run folders.
+   baseband tones of 100 mV peak each, range A at tt. Model, from the sign-off run of commit
+   b5fcd41, drawn by ``make datasheet-png`` from the model benches' run folders.
 
-The model compresses by 1 dB at an output sideband of 167 mV peak in range A and 141 mV in
-range B. With two tones of 100 mV the third-order products at IF plus and minus 2 and 5 bins
-read -45.6 dBc, and the second-order ones stay below -80 dBc.
+In the sign-off run of this design the model compresses by 1 dB at an output sideband of
+191 mV peak in range A and 145 mV in range B, and reads an IM3 of -45.3 dBc at tt. The curves
+above, from the run of commit b5fcd41, show 167 mV, 141 mV and -45.6 dBc, with the second-order
+products below -80 dBc.
 
 Layout
 ------

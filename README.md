@@ -33,71 +33,97 @@ doc/design_review.rst the cases found in the plan and in the first cut.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/azohrmixer.toml` in a CI run of this design
-from a fresh clone. The transconductor and the quads are simulated extracted from their drawn
-layouts (Magic's extraction with every finger merged per device, wire capacitance included);
-the bias reference, load, followers and LO generator are simulated as schematics with junction
-areas and estimated wire loads. "Worst" is over the five corners of the specification (tt,
-slow_cold, slow_hot, fast_cold, fs_hot), and the corner is given.
+Every figure in this section comes from one CI run of commit 0f5537e: `.ci/run` from a fresh
+clone, which runs `make spectrum` and then `make check`, whose last step is `signoff run
+signoff/azohrmixer.toml`. In that run the transconductor and the quads are simulated extracted
+from their drawn layouts (Magic's extraction with the fingers of each device merged per
+schematic instance, wire capacitance included), and the bias reference, load, followers and LO
+generator as schematics with junction areas and estimated wire loads. signoff prints such rows
+as "on the schematic" because part of the mixer is a schematic. The model rows come from the
+Verilog-A model (model/hrmixer.va), which model_a, model_b, model_match_a and model_match_b fit
+again to block runs of the extracted core at their own corner. "Worst" is over the five corners
+of the specification (tt, slow_cold, slow_hot, fast_cold, fs_hot), or over the 20 mismatch
+samples at tt, and the corner or sample is given. For the mismatch rows "Typical" is the median
+of the 20 samples. The run ends SIGNOFF OPEN with 55 of its 57 rows met.
 
-| Figure | Limit | Typical | Worst | Bench |
-|---|---|---|---|---|
-| HR3, range A, 367.6 MHz, 100 mV DC input | at least 40 dBc | 46.4 dBc | 41.8 dBc (fs_hot) | hr_a |
-| HR5, range A | at least 40 dBc | 50.0 dBc | 46.9 dBc (fs_hot) | hr_a |
-| HR3, range B, 50 MHz | at least 40 dBc | 51.9 dBc | 47.4 dBc (fs_hot) | hr_b |
-| HR5, range B | at least 40 dBc | 50.9 dBc | 47.2 dBc (slow_hot) | hr_b |
-| HR3 / HR5, worst of 20 mismatch samples, range A | at least 32 dBc | | 37.7 / 41.9 dBc | hr_a at tt, 20 fixed seeds |
-| HR3 / HR5, worst of 20 mismatch samples, range B | at least 32 dBc | | 39.1 / 42.2 dBc | hr_b at tt, 20 fixed seeds |
-| Conversion gain per sideband, range A, tone at IF/32 | at least -9 dB | -6.7 dB | -7.5 dB (fast_cold) | cg_a |
-| Conversion gain per sideband, range B | at least -9 dB | -6.1 dB | -6.8 dB (fast_cold) | cg_b |
-| Supply current, range A, whole mixer | at most 6 mA | 4.87 mA | | hr_a at tt |
-| Supply current, range B, whole mixer | at most 1.2 mA | 1.16 mA | | hr_b at tt |
-| LO states off the Johnson sequence, any reset release, clock stopped high and low | 0 | 0 | 0 | lo_a, lo_b |
-| Edges to join the sequence from state 0100 | at most 2 | 1 | 1 | lo_a, lo_b |
-| Vds less Vdsat at 200 mV full scale, bb_cm off by 50 mV, range A: tail, input, switch, follower | at least 0 mV | | 27, 34, 34, 337 mV (fs_hot) | margin_a |
-| The same, range B | at least 0 mV | | 22, 16, 6, 278 mV (fs_hot) | margin_b |
-| Worst of every device kind at ff, 1.08 and 1.32 V, -40 and 105 C | at least 0 mV | | 10.8 mV (A), 1.0 mV (B), both at 1.08 V, 105 C | margin_a, margin_b |
-| Fold sinks at full scale, range A / range B | at least 0 mV | | -48 mV (slow_hot) / 171 mV | margin_a, margin_b |
-| Fold sinks through commutation, 100 mV input, range A / range B | at least 0 mV | | -72 mV (slow_hot), -30 mV (slow_cold), -16 mV (fs_hot) / 151 mV | hr_a, hr_b |
-| Spread of the fold capacitance per unit | at most 3% | 0.8% | 0.9% (fs_hot) | core_cap |
-| IM3, range A, two baseband tones of 100 mV peak each, model | at most -40 dBc | -45.6 dBc | -42.4 dBc (fast_cold) | model_a |
-| Model against transistors, conversion gain per sideband | at most 1 dB | 0.34 dB (A), 0.05 dB (B) | | model_match_a, model_match_b at tt |
-| Output 1 dB compression, output sideband peak differential, model (stretch) | printed | 167 mV (A), 141 mV (B) | | model_a, model_b at tt |
-| LO sequencer RTL: testbench failures, unknown outputs after reset | 0 | 0, 0 | | logic_bench |
-| LO sequencer in the stock flow at 0.680 ns, 5% derate: setup / hold slack, slow library | at least 0 ns | | 0.111 / 0.265 ns | logic_flow |
-| The same, fast library | at least 0 ns | | 0.452 / 0.108 ns | logic_flow |
-| Detailed routing violations | 0 | 0 | | logic_flow |
+| Row | Figure | Limit | Typical (tt) | Worst | Bench |
+|---|---|---|---|---|---|
+| function_a_tt | Range A, worse of HR3 and HR5, whole mixer | at least 40 dBc | 45.2 dBc | taken at tt only | hr_a |
+| function_b_tt | Range B, the same | at least 40 dBc | 50.2 dBc | taken at tt only | hr_b |
+| lo_sequence_a, lo_sequence_b | LO states off the Johnson sequence from reset release, range A and B clock | 0 | 0, 0 | 0, 0 | lo_a, lo_b |
+| hr3_a | HR3, range A at 367.6 MHz, 100 mV differential DC input | at least 40 dBc | 45.2 dBc | 41.2 dBc (fs_hot) | hr_a |
+| hr5_a | HR5, range A | at least 40 dBc | 49.9 dBc | 47.8 dBc (slow_hot) | hr_a |
+| hr3_b | HR3, range B at 50 MHz | at least 40 dBc | 50.5 dBc | 46.0 dBc (fs_hot) | hr_b |
+| hr5_b | HR5, range B | at least 40 dBc | 50.2 dBc | 46.6 dBc (slow_hot) | hr_b |
+| hr3_mismatch_a | HR3, range A, 20 mismatch samples at tt, untrimmed | at least 32 dBc | 45.7 dBc | 38.9 dBc (sample 2) | hr_a |
+| hr5_mismatch_a | HR5, range A, the same samples | at least 32 dBc | 47.0 dBc | 42.8 dBc (sample 6) | hr_a |
+| hr3_mismatch_b | HR3, range B, 20 mismatch samples at tt | at least 32 dBc | 46.6 dBc | 36.8 dBc (sample 2) | hr_b |
+| hr5_mismatch_b | HR5, range B, the same samples | at least 32 dBc | 48.1 dBc | 42.8 dBc (sample 16) | hr_b |
+| cg_usb_a, cg_lsb_a | Conversion gain, upper and lower sideband, range A, 100 mV peak tone at IF/32 | at least -9 dB | -6.46, -6.41 dB | -7.23, -7.19 dB (fast_cold) | cg_a |
+| cg_usb_b, cg_lsb_b | The same, range B | at least -9 dB | -6.70, -6.70 dB | -7.29, -7.29 dB (fast_cold) | cg_b |
+| carrier_a | Carrier leak, range A: output at the IF against the weaker sideband of the gain tone | at most -50 dBc | -62.9 dBc | -61.0 dBc (fs_hot) | cg_a |
+| carrier_b | Carrier leak, range B | at most -50 dBc | -82.9 dBc | -74.0 dBc (slow_hot) | cg_b |
+| im3_model_a | IM3, range A, two baseband tones of 100 mV peak each, model | at most -40 dBc | -45.3 dBc | -42.1 dBc (fast_cold) | model_a |
+| idd_a | Supply current, whole mixer with ibias counted, range A | at most 6 mA | 4.82 mA | taken at tt only | hr_a |
+| idd_b | Supply current, range B | at most 1.2 mA | 1.185 mA | taken at tt only | hr_b |
+| model_match_a, model_match_b | Model against transistors, largest sideband gain difference, range A and B | at most 1 dB | 0.71, 0.54 dB | taken at tt only | model_match_a, model_match_b |
+| transient_sink_a | Fold sink Vds less Vdsat through each commutation, 100 mV input, range A | at least 0 mV | 99.0 mV | -68.8 mV (slow_hot), unmet | hr_a |
+| transient_sink_b | The same, range B | at least 0 mV | 328.7 mV | 150.8 mV (slow_hot) | hr_b |
+| margin_tail_a | Vds less Vdsat at 200 mV full scale, bb_cm off by 0 and 50 mV either way, range A: PMOS tail | at least 0 mV | 61.7 mV | 16.6 mV (fs_hot) | margin_a |
+| margin_input_a | Range A, PMOS input device | at least 0 mV | 123.4 mV | 61.2 mV (fs_hot) | margin_a |
+| margin_sink_a | Range A, NMOS fold sink | at least 0 mV | 136.4 mV | -47.6 mV (slow_hot), unmet | margin_a |
+| margin_switch_a | Range A, on switch of the quads | at least 0 mV | 186.0 mV | 34.4 mV (fs_hot) | margin_a |
+| margin_follower_a | Range A, source follower | at least 0 mV | 423.5 mV | 326.5 mV (fs_hot) | margin_a |
+| margin_follower_sink_a | Range A, source follower sink | at least 0 mV | 415.8 mV | 246.4 mV (slow_hot) | margin_a |
+| margin_a_fast_crossings | Range A, every device kind at ff with 1.08 and 1.32 V, -40 and 105 C | at least 0 mV | | 3.0 mV (1.08 V, 105 C) | margin_a |
+| margin_tail_b | Range B, PMOS tail | at least 0 mV | 65.8 mV | 18.8 mV (fs_hot) | margin_b |
+| margin_input_b | Range B, PMOS input device | at least 0 mV | 83.9 mV | 17.2 mV (fs_hot) | margin_b |
+| margin_sink_b | Range B, NMOS fold sink | at least 0 mV | 337.1 mV | 170.2 mV (slow_hot) | margin_b |
+| margin_switch_b | Range B, on switch of the quads | at least 0 mV | 156.5 mV | 3.9 mV (fs_hot) | margin_b |
+| margin_follower_b | Range B, source follower | at least 0 mV | 373.0 mV | 268.3 mV (fs_hot) | margin_b |
+| margin_follower_sink_b | Range B, source follower sink | at least 0 mV | 550.8 mV | 388.1 mV (slow_cold) | margin_b |
+| margin_b_fast_crossings | Range B, every device kind at ff with 1.08 and 1.32 V, -40 and 105 C | at least 0 mV | | 2.6 mV (1.08 V, 105 C) | margin_b |
+| bb_cm_a | bb_cm with no load, range A | at least 200 mV | 394.8 mV | 203.8 mV (slow_cold) | margin_a |
+| bb_pins_a | Least room of bb_p or bb_n to either rail at full scale, common mode at bb_cm and 50 mV either side, range A | at least 50 mV | 244.8 mV | 53.8 mV (slow_cold) | margin_a |
+| bb_pins_a_fast_crossings | The same at ff with 1.08 and 1.32 V, -40 and 105 C | at least 50 mV | | 175.3 mV (1.08 V, -40 C) | margin_a |
+| bb_cm_load_a | Shift of bb_cm under 2 pF and 20 nA out of it or into it, range A | at most 10 mV | 2.2 mV | 2.8 mV (slow_hot) | margin_a |
+| bb_cm_b | bb_cm with no load, range B | at least 200 mV | 507.3 mV | 298.8 mV (slow_cold) | margin_b |
+| bb_pins_b | Least room of the baseband pins, range B | at least 50 mV | 357.3 mV | 148.8 mV (slow_cold) | margin_b |
+| bb_pins_b_fast_crossings | The same at ff with 1.08 and 1.32 V, -40 and 105 C | at least 50 mV | | 275.8 mV (1.08 V, -40 C) | margin_b |
+| bb_cm_load_b | Shift of bb_cm under the sense load, range B | at most 10 mV | 5.0 mV | 7.0 mV (slow_hot) | margin_b |
+| fold_cap_per_unit | Spread of the six fold nets' capacitance per unit | at most 3% | 1.40% | 1.60% (fs_hot) | core_cap |
+| logic_bench, logic_reset | LO sequencer RTL, testbench failures and unknown outputs after reset | 0 | 0, 0 | | logic_bench |
+| logic_period, logic_derate | Clock period and derate of the stock flow | at most 0.6801 ns, at least 5% | 0.680 ns, 5% | | logic_flow |
+| logic_setup_slow, logic_hold_slow | Setup and hold slack, slow library | at least 0 ns | | 0.111, 0.265 ns | logic_flow |
+| logic_setup_fast, logic_hold_fast | Setup and hold slack, fast library | at least 0 ns | | 0.452, 0.108 ns | logic_flow |
+| logic_route | Violations left by the detailed router | 0 | 0 | | logic_flow |
+| hr3_mismatch_a_stretch, hr3_mismatch_b_stretch | HR3, worst of the 20 mismatch samples, range A and B (stretch) | at least 50 dBc | | 38.9, 36.8 dBc (sample 2), missed | hr_a, hr_b |
+| op1db_a, op1db_b | Output 1 dB compression, output sideband peak differential, model, range A and B (stretch) | printed | 191, 145 mV | | model_a, model_b |
 
-The fold sinks of range A leave saturation at slow_hot, both at full scale and in the dips at
-each commutation with the benches' 100 mV, and through the commutations at tt as well when the
-supply is 1.08 V (-3.3 mV). Four attempts to make room for them, the last with the switches in
-isolated p-wells, cost HR3 or the room of the input devices or switches at fs_hot (design notes,
-"Fold sinks at slow_hot"), so both rows are recorded as out of reach and stand open in
-`signoff/pending` with these figures. The stretch row of HR3 at least 50 dBc over
-mismatch is missed (37.7 dBc in range A, 39.1 dBc in range B).
+The clock duty rows (duty_spacing, duty_settle, duty_overshoot, duty_residual_mismatch_a,
+hr3_a_duty and hr5_a_duty) stand open and were not part of this run, because the receiver has
+no duty corrector yet (design notes, "Duty corrector").
 
-The IM3, compression and model rows come from the Verilog-A model (model/hrmixer.va), which each
-model bench fits again to block runs at its own corner on the extracted core. At fast_cold the
-transistors read an IM3 of -42.0 dBc against the model's -42.4 dBc (`make im3-transistor`, run
-once). Over 300 mismatch samples at tt (`make mismatch-300`) the worst HR3 and HR5 are 35.4 and
-38.7 dBc in range A and 35.8 and 38.7 dBc in range B, and no sample is under 32 dBc. The
-datasheet, doc/datasheet.rst, gives every figure with its run, the supply current and headroom
-over the corners, and the curves.
+The fold sinks of range A leave saturation at slow_hot in this run, at full scale (-47.6 mV,
+margin_sink_a) and in the dips at each commutation with the harmonic benches' 100 mV input
+(-68.8 mV, transient_sink_a). The dips also read -27.0 mV at slow_cold and -10.7 mV at fs_hot.
+Four attempts to make room for the sinks, the last with the switches in isolated p-wells, cost
+HR3 or the room of the input devices or switches at fs_hot (design notes, "Fold sinks at
+slow_hot"). signoff therefore prints both rows unmet as out of reach, and they stand open in
+`signoff/pending`. The stretch row of HR3 at least 50 dBc over mismatch is missed in this run,
+with 38.9 dBc in range A and 36.8 dBc in range B, both at sample 2.
 
-Both drawn cells are clean in DRC and LVS (`signoff run signoff/gm_array.toml` and
-`signoff/quad_array.toml`). gm_array is 178 x 327 um, and its cells' DC transconductance ratios
-on the extracted netlist read within 1e-7 % of 17/12 and 1 (the capacitance-only extraction
-leaves out the metal between strips). quad_array is 55 x 59 um, its eight LO lines'
-capacitance spreads by at most 1.0% (slow_hot), and no line's capacitance to out_p and to out_n
-differs by more than 0.0016 fF, so the LO does not leak to the IF through the drawing.
+Two checks were not run again on this design, and their figures come from the runs made on the
+design of commit b5fcd41. There the transistors read an IM3 of -42.0 dBc at fast_cold against
+the model's -42.4 dBc (`make im3-transistor`). Over 300 mismatch samples at tt (`make
+mismatch-300`) the worst HR3 and HR5 were 35.4 and 38.7 dBc in range A and 35.8 and 38.7 dBc in
+range B, and no sample fell under 32 dBc. The datasheet, doc/datasheet.rst, gives the figures
+with their runs, bb_cm over the corners and the curves.
 
-The carrier rows carrier_a and carrier_b (output at the IF against the weaker sideband of the
-gain benches' tone, at most -50 dBc) and the quads' row lo_out_imbalance came after the CI run
-above. Single runs of cg_a and cg_b on the redrawn quads read at worst -58.8 dBc (range A,
-fs_hot) and -73.4 dBc (range B, slow_hot) over the five corners, against -28.5 dBc at tt for
-the first drawing. The fold shields that this took cost some HR3: on the redrawn quads hr_a
-reads 41.3 dBc at fs_hot and hr_b 46.9 dBc, against 41.8 and 47.4 dBc in the table (design
-notes, "Carrier leak of the drawn quads").
+In the same CI run both drawn cells pass DRC, LVS and their own rows (`signoff run
+signoff/gm_array.toml` and `signoff/quad_array.toml`), among them the cells' transconductance
+ratios against 17/12 and 1 and the LO lines' capacitance to out_p and out_n. gm_array is
+178 x 327 um and quad_array 55 x 59 um.
 
 | gm_array | quad_array |
 |---|---|
@@ -105,9 +131,10 @@ notes, "Carrier leak of the drawn quads").
 
 ![Range A output spectrum at typical](doc/hr_a_spectrum.png)
 
-The spectrum above is the differential output of hr_a at typical in that CI run, written by
-`measure/plot.py` (`make spectrum` makes the same plot in build/). The 7th and 9th harmonics are
-the ones an eight-step sine keeps.
+The spectrum above is the differential output of hr_a at typical from a run of an earlier
+design (the picture dates from commit 8b24f08), written by `measure/plot.py`. In the CI run of
+0f5537e, `make spectrum` drew the same plot of this design in build/ and printed HR3 45.2 dBc
+and HR5 49.9 dBc. The 7th and 9th harmonics are the ones an eight-step sine keeps.
 
 ## Ports
 
@@ -170,9 +197,9 @@ make datasheet-png  # the datasheet's curves from a run (DATASHEET_RUN, by defau
 `make check` ends with the verdict of `signoff run signoff/azohrmixer.toml`. Only its last line
 SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed, with
 its reason, in `signoff/pending`, which CI prints. `.ci/run` checks the tools and runs the same
-two commands. With the model and the logic added, two runs from a fresh clone on an 8-core
-machine took 1344 and 1771 s of wall time and 130 and 157 CPU minutes, the second over the
-150 CPU minutes that CI allows on a 2-core machine (design notes, "Run times").
+two commands. The CI run of commit 0f5537e in "Results" took 1666 s of wall time and 155 CPU
+minutes on 8 cores, over the 150 CPU minutes that CI allows on a 2-core machine (design notes,
+"Run times").
 
 ## Layout of the repository
 
