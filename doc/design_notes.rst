@@ -611,8 +611,22 @@ In a CI run of the sign-off (model_a at every corner) the model reads an IM3 of 
 and -42.4 dBc at fast_cold, its worst corner. The transistors at fast_cold, with the same two
 tones, read -42.0 dBc (``make im3-transistor``, 194 s of CPU for the transistor run). The
 model's conversion gain is 0.34 dB below the transistors' in range A and 0.05 dB in range B at
-tt (model_match_a and model_match_b), and its sidebands lie 12 and 3 degrees from theirs. We
-have not found the cause of the 0.34 dB in range A.
+tt (model_match_a and model_match_b), and its sidebands lie 12 and 3 degrees from theirs.
+
+The output path's .ac first drove its test current into cell A's fold nodes, so the fit took the
+fold capacitance's pole as if the fold nodes carried the IF, which they do not: they carry the
+baseband. The test current now goes into the load nodes. The sideband phases then agree within
+4.6 degrees in range A, but the gains agree less well. On the core of the CI run of 0f5537e the
+model reads 0.71 dB (A) and 0.54 dB (B) above the transistors, where the same core with the
+fold-node injection read 0.29 and 0.03 dB below them. The fold-node pole had stood in for a
+loss the transistors have and the model does not: while an LO pair crosses, both of its switches
+are nearly off, the fold node dips, and part of the signal current goes into the fold
+capacitance instead of the load. Both rows stay within their 1 dB. A fit of that loss from the
+LO run (dip depth and length at the bench's corner) would be the next step.
+
+A fit that cannot be made stops the bench. The output path's fit used to fall back to "no pole"
+when the response did not fall between mid-band and the IF, or when mid-band lay above the IF;
+both now stop with a message, and tests/test_model_fit.py holds a case for each.
 
 The transistor run of model_match_b takes steps of up to an IF period over 64 at trtol 14 and
 reltol 2e-3, which brought it from about 310 s to under 220 s of CPU, with gains within
