@@ -618,11 +618,9 @@ fold capacitance's pole as if the fold nodes carried the IF, which they do not: 
 baseband. The test current now goes into the load nodes. The sideband phases then agree within
 4.6 degrees in range A, but the gains agree less well. On the core of the CI run of 0f5537e the
 model reads 0.71 dB (A) and 0.54 dB (B) above the transistors, where the same core with the
-fold-node injection read 0.29 and 0.03 dB below them. The fold-node pole had stood in for a
-loss the transistors have and the model does not: while an LO pair crosses, both of its switches
-are nearly off, the fold node dips, and part of the signal current goes into the fold
-capacitance instead of the load. Both rows stay within their 1 dB. A fit of that loss from the
-LO run (dip depth and length at the bench's corner) would be the next step.
+fold-node injection read 0.29 and 0.03 dB below them. So the fold-node pole had stood in, by
+chance, for a loss that the transistors show at the fold nodes during each commutation and the
+model has no term for. We have not isolated that loss yet. Both rows stay within their 1 dB.
 
 A fit that cannot be made stops the bench. The output path's fit used to fall back to "no pole"
 when the response did not fall between mid-band and the IF, or when mid-band lay above the IF;
