@@ -1,7 +1,9 @@
 # gm_array: transconductor units of cells A, B and C in common centroid, with their rsil degeneration
 
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
 # Device sizes (total width, length, fingers)
-set tail_w 24.0
+set tail_w 72.0
 set tail_l 2.0
 set tail_ng 4
 set input_w 8.0
@@ -13,8 +15,8 @@ set sink_ng 2
 set switch_finger_w 2.0
 set switch_l 0.13
 set strip_w 1.0
-set strip_l 2.0
-set extension_l 8.0
+set strip_l 2.5
+set extension_l 11.0
 
 # Drain and source contacts of the fold devices cover this share of the finger. The drain
 # stripes' fringe to the gates and sources is most of the fold nodes' wiring capacitance.
@@ -47,7 +49,9 @@ set strip_track_w 0.5
 set strip_track_pitch 1.0
 set vertical_w 0.6
 set vertical_pitch 1.2
-set rail_w 1.0
+set rail_w 6.0
+set vdd_w 8.0
+set tail_strap_w 3.0
 set column_line_w 0.3
 set column_line_offset 1.7
 set centre_line_offset 2.3
@@ -63,71 +67,10 @@ set link_order {fa_p fb_p fc_p fa_n fb_n fc_n}
 # any change of sizes, rows or columns.
 set fold_padding {fa_p 58 fa_n 43 fb_p 43 fb_n 0 fc_p 59 fc_n 33}
 
-# Magic saves cells by name in the current folder, so work in the build folder.
-# A load would read the last run's cells from disk and draw over them, so delete them first.
-file mkdir build/layout
-cd build/layout
-foreach old [glob -nocomplain gm_*.mag gm_array.gds] {file delete $old}
-
-# Geometry helpers
-
-proc um {v} {
-    return [format %.3f [expr {round($v / 0.005) * 0.005}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {lassign [list $x1 $x2] x2 x1}
-    if {$y1 > $y2} {lassign [list $y1 $y2] y2 y1}
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-# A via cut box with metal around it on both layers
-proc via {cut x y {wx 0.2} {wy 0.2} {margin 0.05}} {
-    set below [dict get {via1 m1 via2 m2 via3 m3 via4 m4} $cut]
-    set above [dict get {via1 m2 via2 m3 via3 m4 via4 m5} $cut]
-    set hx [expr {$wx / 2.0}]
-    set hy [expr {$wy / 2.0}]
-    rect $below [expr {$x - $hx - $margin}] [expr {$y - $hy - $margin}] [expr {$x + $hx + $margin}] [expr {$y + $hy + $margin}]
-    rect $above [expr {$x - $hx - $margin}] [expr {$y - $hy - $margin}] [expr {$x + $hx + $margin}] [expr {$y + $hy + $margin}]
-    rect $cut [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
-}
-
-# Pads in a stack are 0.4 um square, because a lone 0.3 um pad is under the metal's minimum area
-proc via_stack {x y from to} {
-    set cuts {via1 via2 via3 via4}
-    for {set level $from} {$level < $to} {incr level} {
-        via [lindex $cuts [expr {$level - 1}]] $x $y 0.2 0.2 0.1
-    }
-}
-
-proc hwire {layer x1 x2 y w} {
-    rect $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}]
-}
-
-proc vwire {layer x y1 y2 w} {
-    rect $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2
-}
-
-proc place {cell x y} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    getcell $cell child 0 0
-}
+build_folder {gm_*.mag gm_array.gds}
 
 # Ports take their index from the schematic's order; inner nets get a plain label
 set port_order {bb_p bb_n fa_p fa_n fb_p fb_n fc_p fc_n vbp vbn range_sel vdd vss}
-
-proc pin {name layer x1 y1 x2 y2} {
-    global port_order
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    set index [lsearch $port_order $name]
-    if {$index >= 0} {
-        select area label
-        port make [expr {$index + 1}]
-        select clear
-    }
-}
 
 # MOS unit cells. Each is drawn once by the kit's generator and placed many times.
 # The finger width is rounded to the 10 nm grid, because the kit's cells lose their contacts off it.
@@ -138,12 +81,8 @@ proc finger_width {w ng} {
 
 proc mos_cell {name kind w l nf gate {cover 100}} {
     set top [expr {$gate eq "top"}]
-    set params [dict merge [sg13g2::${kind}_defaults] [list w $w l $l nf $nf guard 0 diffcov $cover \
-        topc $top botc [expr {!$top}] viasrc 0 viadrn 0 viagate 0 doports 0 conn_gates 1]]
-    load $name -quiet
-    box values 0 0 0 0
-    sg13g2::${kind}_draw $params
-    save $name
+    device_cell $name $kind [list w $w l $l nf $nf guard 0 diffcov $cover \
+        topc $top botc [expr {!$top}] viasrc 0 viadrn 0 viagate 0 doports 0 conn_gates 1]
     set ext_top [expr {$top ? 0.37 : 0.18}]
     set ext_bottom [expr {$top ? 0.18 : 0.37}]
     set yc [expr {-($ext_top - $ext_bottom) / 2.0}]
@@ -266,12 +205,10 @@ set switch_cells {}
 foreach {cell n} $units {
     dict set switch_cells $cell [mos_cell gm_switch_$cell sg13_lv_pmos $switch_finger_w $switch_l $n bottom]
 }
+set switch_dummy [mos_cell gm_switch_d sg13_lv_pmos $switch_finger_w $switch_l 2 bottom]
 
 proc strip_cell {name w l} {
-    load $name -quiet
-    box values 0 0 0 0
-    sg13g2::rsil_draw [dict merge [sg13g2::rsil_defaults] [list w $w l $l bar 0 guard 0 vias 0 doports 0]]
-    save $name
+    device_cell $name rsil [list w $w l $l bar 0 guard 0 vias 0 doports 0]
     return [expr {$l / 2.0 + 0.2}]
 }
 set strip_end [strip_cell gm_strip $strip_w $strip_l]
@@ -293,19 +230,30 @@ set array_half [expr {max(max($fold_half, $strip_half), $tail_half) + 1.5}]
 
 set right_nets {vdd vss vbp vbn bb_p bb_n sa_p sa_n sb_p sb_n sc_p sc_n}
 set left_nets {range_sel ma_p ma_n mb_p mb_n mc_p mc_n}
-set right_x {}
-set x [expr {$array_half + 1.0}]
-foreach net $right_nets {
-    dict set right_x $net $x
-    set x [expr {$x + ($net in {vdd vss} ? $rail_w + 0.6 : $vertical_pitch)}]
+proc rail_width {net} {
+    global rail_w vdd_w
+    return [dict get [list vdd $vdd_w vss $rail_w] $net]
 }
+proc vertical_width {net} {
+    global vertical_w
+    return [expr {$net in {vdd vss} ? [rail_width $net] : $vertical_w}]
+}
+set right_x {}
+set x [expr {$array_half + 1.0 - $rail_w / 2.0}]
+foreach net $right_nets {
+    set w [vertical_width $net]
+    dict set right_x $net [expr {$x + $w / 2.0}]
+    set x [expr {$x + $w + ($net in {vdd vss} ? 0.6 : $vertical_pitch - $vertical_w)}]
+}
+set left_vss_x [expr {-$array_half - 1.0 - $rail_w / 2.0 + 0.3}]
 set left_x {}
-set x [expr {-$array_half - 1.0}]
+set x [expr {$left_vss_x - $rail_w / 2.0 - 0.9}]
 foreach net $left_nets {
     dict set left_x $net $x
     set x [expr {$x - $vertical_pitch}]
 }
 set ties {}
+set return_ys {}
 set f_nets {fa_p fa_n fb_p fb_n fc_p fc_n}
 set s_nets {sa_p sa_n sb_p sb_n sc_p sc_n}
 
@@ -340,6 +288,77 @@ dict for {net first} $spine_column {
 }
 foreach {net r} $centre_units {dict set slot_net 0,$r $net}
 
+# Input wells. Every cell side's inputs sit in n-wells on their own source net, so a row holds
+# one well a run of columns of the same side. A dummy input takes the well of its neighbour
+# towards the centre, and its tap ties all its terminals to that source net.
+proc input_wells {r source_x source_y ntap_y fold_y} {
+    global slot_net half_columns column_pitch
+    set last [expr {$half_columns + 1}]
+    set well {}
+    for {set c -$last} {$c <= $last} {incr c} {
+        set k $c
+        while {[dict get $slot_net $k,$r] eq "dummy"} {
+            set k [expr {$k > 0 ? $k - 1 : $k + 1}]
+            if {$k == 0 && [dict get $slot_net 0,$r] eq "dummy"} {set k 1}
+        }
+        dict set well $c [source_of [dict get $slot_net $k,$r]]
+    }
+    set runs {}
+    set start -$last
+    for {set c -$last} {$c <= $last} {incr c} {
+        if {$c == $last || [dict get $well [expr {$c + 1}]] ne [dict get $well $c]} {
+            lappend runs [list $start $c [dict get $well $c]]
+            set start [expr {$c + 1}]
+        }
+    }
+    foreach run $runs {
+        lassign $run first final net
+        set x1 [expr {$first * $column_pitch}]
+        set x2 [expr {$final * $column_pitch}]
+        rect nwell [expr {$x1 - 1.34}] $fold_y [expr {$x2 + 1.34}] [expr {$ntap_y - 0.9}]
+        rect nsd [expr {$x1 - 0.9}] [expr {$ntap_y - 0.5}] [expr {$x2 + 0.9}] [expr {$ntap_y + 0.5}]
+        rect nsc [expr {$x1 - 0.7}] [expr {$ntap_y - 0.18}] [expr {$x2 + 0.7}] [expr {$ntap_y + 0.18}]
+        set m1_left [expr {$x1 - 0.9}]
+        set m1_right [expr {$x2 + 0.9}]
+
+        # tap to the source line of every real column of the run
+        for {set c $first} {$c <= $final} {incr c} {
+            if {![dict exists $source_x $c]} {continue}
+            set s_x [dict get $source_x $c]
+            set m1_left [expr {min($m1_left, $s_x - 0.25)}]
+            set m1_right [expr {max($m1_right, $s_x + 0.25)}]
+            vwire m2 $s_x $ntap_y $source_y 0.3
+            via via1 $s_x $ntap_y 0.2 0.2 0.1
+        }
+        hwire m1 $m1_left $m1_right $ntap_y 0.5
+    }
+}
+
+# Sink return of a fold row: Metal1 and Metal2 straps over the p-tap, joined by a row of
+# Via1 cuts, and arrays of Via2 cuts into the vss verticals at both edges. The design notes
+# give the current and the drop.
+proc return_strap {y edge} {
+    global right_x left_vss_x rail_w ties return_ys
+    set right_vss_x [dict get $right_x vss]
+    rect m1 -$edge [expr {$y - 0.45}] $edge [expr {$y + 1.3}]
+    rect m2 [expr {$left_vss_x - $rail_w / 2.0}] [expr {$y - 0.4}] [expr {$right_vss_x + $rail_w / 2.0}] [expr {$y + 1.2}]
+    for {set x [expr {-$edge + 0.5}]} {$x < $edge - 0.4} {set x [expr {$x + 0.8}]} {
+        via via1 $x [expr {$y + 0.85}] 0.2 0.2 0.05
+    }
+    set pad_edge [expr {$edge + 0.5}]
+    rect m2 [expr {$left_vss_x - $rail_w / 2.0}] [expr {$y - 2.5}] -$pad_edge [expr {$y + 3.5}]
+    rect m2 $pad_edge [expr {$y - 2.5}] [expr {$right_vss_x + $rail_w / 2.0}] [expr {$y + 3.5}]
+    foreach vx [list $left_vss_x $right_vss_x] {
+        for {set dx [expr {-$rail_w / 2.0 + 0.35}]} {$dx < $rail_w / 2.0 - 0.3} {set dx [expr {$dx + 0.5}]} {
+            for {set dy -2.15} {$dy < 3.2} {set dy [expr {$dy + 0.5}]} {
+                via via2 [expr {$vx + $dx}] [expr {$y + $dy}] 0.2 0.2 0.05
+            }
+        }
+    }
+    dict lappend ties vss [expr {$y + 3.2}] [expr {$y - 2.2}]
+    lappend return_ys $y
+}
+
 # Fold links above the array, one level a net
 set link_top -1.5
 set link_y {}
@@ -367,9 +386,11 @@ for {set r 0} {$r < $fold_rows} {incr r} {
     set edge $fold_half
 
     tap_stripe p -$edge $edge $ptap_y
+    return_strap $ptap_y $edge
     hwire m1 -$edge [dict get $right_x vbn] $vbn_y 0.2
     tie vbn $vbn_y m1
 
+    set row_source_x {}
     for {set c [expr {-$half_columns - 1}]} {$c <= $half_columns + 1} {incr c} {
         set x [expr {$c * $column_pitch}]
         set net [dict get $slot_net $c,$r]
@@ -400,7 +421,9 @@ for {set r 0} {$r < $fold_rows} {incr r} {
             } else {
                 set vy [expr {$sink_y + [dict get $sink_cell contact_hi] - 0.15}]
                 via via1 $cx $vy
-                vwire m2 $cx $vy $ptap_y 0.3
+                via via1 $cx [expr {$vy - 0.45}]
+                rect m1 [expr {$cx - 0.15}] [expr {$vy - 0.6}] [expr {$cx + 0.15}] [expr {$vy + 0.15}]
+                vwire m2 $cx [expr {$vy - 0.45}] $ptap_y 0.3
                 via via1 $cx $ptap_y
             }
             incr k
@@ -459,18 +482,18 @@ for {set r 0} {$r < $fold_rows} {incr r} {
         set s_net [source_of $net]
         set bb_x [expr {$x - $offset}]
         set s_x [expr {$x + $offset}]
+        dict set row_source_x $c $s_x
         hwire m1 $bb_x [expr {$x - [dict get $input_cell width] / 2.0 + 0.3}] $gate_y 0.2
         via_stack $bb_x $gate_y 1 3
         hwire m2 [tcl::mathfunc::min {*}$source_xs] $s_x $source_y 0.3
         via via2 $s_x $source_y 0.2 0.2 0.1
         foreach {line_net line_x line_y} [list $bb_net $bb_x $gate_y $s_net $s_x $source_y] {
-            set key $line_net,[um $line_x]
+            set key $line_net,[snap $line_x]
             if {![dict exists $column_lines $key]} {dict set column_lines $key $line_y}
         }
     }
 
-    tap_stripe n -$edge $edge $ntap_y
-    rect nwell [expr {-$edge - 0.5}] $fold_y [expr {$edge + 0.5}] [expr {$ntap_y - 0.9}]
+    input_wells $r $row_source_x $source_y $ntap_y $fold_y
     set row_top [expr {$ntap_y - 1.4}]
 }
 
@@ -608,6 +631,16 @@ foreach pair $pairs {
     track vbp -$edge $edge $vbp_bottom
     track vdd -$edge $edge [dict get $track_y vdd_upper]
     track vdd -$edge $edge [dict get $track_y vdd_lower]
+
+    # Tail supply: a Metal3 strap over each vdd track, with a Via2 cut every 1.2 um, into the vdd
+    # vertical. The design notes give the drop.
+    foreach rail {vdd_upper vdd_lower} {
+        set ry [dict get $track_y $rail]
+        hwire m3 -$edge [dict get $right_x vdd] $ry $tail_strap_w
+        for {set vx [expr {-$edge + 0.4}]} {$vx < $edge - 0.2} {set vx [expr {$vx + 1.2}]} {
+            via via2 $vx $ry 0.2 0.2 0.05
+        }
+    }
     foreach net $s_nets {track $net -$edge $edge [dict get $track_y $net]}
     tap_stripe n [expr {-$tail_half - 1}] [expr {$tail_half + 1}] $ntap_y
     set y $ntap_y
@@ -753,12 +786,26 @@ foreach {cell n} $units {
 }
 set switch_top [expr {$y - 0.6}]
 set x [expr {-$array_half + 2.0}]
-set gate_track ""
+set gate_track [expr {$switch_top - [dict get $switch_dummy sd_hi] + [dict get $switch_dummy gate_y] - 0.6}]
+set ntap_y [expr {$gate_track - 1.0}]
+
+# Dummy switches at both ends of the row, every terminal on the n-tap
+proc switch_dummy_at {x} {
+    global switch_dummy switch_top ntap_y
+    set sx [expr {$x + [dict get $switch_dummy width] / 2.0}]
+    set sw_y [expr {$switch_top - [dict get $switch_dummy sd_hi]}]
+    place gm_switch_d $sx $sw_y
+    foreach dx [contacts $switch_dummy] {
+        vwire m1 [expr {$sx + $dx}] $ntap_y [expr {$sw_y + [dict get $switch_dummy sd_hi] - 0.1}] 0.26
+    }
+    return [expr {$sx + [dict get $switch_dummy width] / 2.0 + 1.0}]
+}
+
+set x [switch_dummy_at $x]
 foreach {cell n} $units {
     set geom [dict get $switch_cells $cell]
     set sx [expr {$x + [dict get $geom width] / 2.0}]
     set sw_y [expr {$switch_top - [dict get $geom sd_hi]}]
-    if {$gate_track eq ""} {set gate_track [expr {$sw_y + [dict get $geom gate_y] - 0.6}]}
     place gm_switch_$cell $sx $sw_y
     unit_stubs $geom $sx $sw_y up [dict get $m_track m${cell}_n] [dict get $m_track m${cell}_p]
     gate_stub $geom $sx $sw_y $gate_track
@@ -767,25 +814,48 @@ foreach {cell n} $units {
     track m${cell}_p 0 $x2 [dict get $m_track m${cell}_p]
     set x [expr {$x2 + 1.0}]
 }
+set x [switch_dummy_at $x]
 track range_sel 0 $x $gate_track
-set ntap_y [expr {$gate_track - 1.0}]
 tap_stripe n [expr {-$array_half + 1.0}] $x $ntap_y
 rect nwell [expr {-$array_half + 0.5}] [expr {$switch_top + 0.5}] [expr {$x + 0.5}] [expr {$ntap_y - 0.9}]
 set array_bottom [expr {$ntap_y - 0.9}]
 
-# Verticals on Metal3 at both edges, each from its highest tie to its lowest
+# Verticals on Metal3 at both edges, each from its highest tie to its lowest. The vss pins sit
+# midway down the fold rows and the vdd pin midway down the tail rows, so no row's current runs
+# more than half its region's height.
+
+set vss_pin_top [expr {([tcl::mathfunc::max {*}$return_ys] + [tcl::mathfunc::min {*}$return_ys]) / 2.0 + 0.5}]
 
 dict for {net ys} $ties {
     set x [expr {[dict exists $right_x $net] ? [dict get $right_x $net] : [dict get $left_x $net]}]
-    set w [expr {$net in {vdd vss} ? $rail_w : $vertical_w}]
+    set w [vertical_width $net]
     set top [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
     set bottom [expr {min([tcl::mathfunc::min {*}$ys] - 0.3, $top - 1.0)}]
     vwire m3 $x $bottom $top $w
-    pin $net metal3 [expr {$x - $w / 2.0}] [expr {$top - 1.0}] [expr {$x + $w / 2.0}] $top
+    set pin_top $top
+    if {$net eq "vss"} {set pin_top $vss_pin_top}
+    if {$net eq "vdd"} {set pin_top [expr {($tail_region_top + $tail_region_bottom) / 2.0 + 0.5}]}
+    pin $net metal3 [expr {$x - $w / 2.0}] [expr {$pin_top - 1.0}] [expr {$x + $w / 2.0}] $pin_top
 }
+
+# The left vss vertical takes half of the fold rows' sink return, so it carries a vss pin too
+set top [expr {[tcl::mathfunc::max {*}$return_ys] + 3.5}]
+set bottom [expr {[tcl::mathfunc::min {*}$return_ys] - 2.5}]
+vwire m3 $left_vss_x $bottom $top $rail_w
+pin vss metal3 [expr {$left_vss_x - $rail_w / 2.0}] [expr {$vss_pin_top - 1.0}] [expr {$left_vss_x + $rail_w / 2.0}] $vss_pin_top
 
 select top cell
 puts "gm_array bounding box [box values]"
+set sinks_per_row {}
+for {set r 0} {$r < $fold_rows} {incr r} {
+    set n 0
+    dict for {key net} $slot_net {
+        if {[lindex [split $key ,] 1] == $r && $net ne "dummy"} {incr n}
+    }
+    lappend sinks_per_row $n
+}
+puts "return rows [lsort -real $return_ys], sinks $sinks_per_row, fold edge $fold_half, vss verticals $left_vss_x [dict get $right_x vss], pin top $vss_pin_top"
+puts "tail rows from $tail_region_top to $tail_region_bottom, tail edge $tail_half, vdd vertical [dict get $right_x vdd]"
 save gm_array
 gds write gm_array.gds
 quit -noprompt
