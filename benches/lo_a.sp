@@ -73,10 +73,6 @@ vrst rst_s 0 pwl(0 0 {r0-tr} 0 {r0+tr} {vdd} {r0+hold-tr} {vdd} {r0+hold+tr} 0
 .ic v(xdut.xlo.xsync.qa)={vdd} v(xdut.xlo.xsync.qba)=0 v(xdut.xlo.xsync.a_ma)={vdd} v(xdut.xlo.xsync.a_mb)=0
 .ic v(xdut.xlo.srst_n)={vdd} v(xdut.xlo.srst)=0 v(xdut.xlo.xsync.b_ma)={vdd} v(xdut.xlo.xsync.b_mb)=0
 
-* The duty corrector's preset acts only while rst_n is low, so its control starts here at about
-* the preset level, the mirror diode's at tt.
-.ic v(xdut.xlo.xrx.vc)=0.69
-
 .control
 set num_threads=1
 set wr_singlescale

@@ -18,7 +18,7 @@ rcp clkp_s clk_p 50
 rcn clkn_s clk_n 50
 rrst rst_s rst_n 50
 
-xlo clk_p clk_n rst_n range_sel ibias lo0_p lo0_n lo45_p lo45_n lo90_p lo90_n lo135_p lo135_n vdd 0 lo_gen
+xlo clk_p clk_n rst_n ibias lo0_p lo0_n lo45_p lo45_n lo90_p lo90_n lo135_p lo135_n vdd 0 lo_gen
 
 * quads with their fold currents
 xquad vdd vdd fa_p fa_n fb_p fb_n fc_p fc_n lo0_p lo0_n lo45_p lo45_n lo90_p lo90_n lo135_p lo135_n

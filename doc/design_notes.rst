@@ -676,6 +676,28 @@ hr_b were not run with this corrector, so its supply current and its recovery af
 are not known. By its bias legs it would draw about 40 uA in range A and 10 uA in range B, the
 whole of range B's room.
 
+The last form, which is the one in the history, doubled the starving devices to 2.4 um,
+cut the bias filters to 4 x 4 um, put the mirror back to 4/1 um and raised CI to about 47 fF
+(lo_duty_a and lo_duty_b with 40-period segments; lo_duty_b took 103 s of CPU at tt):
+
+=========  =========  ======================  =================  ===========
+Bench      Corner     Settled spacing error   Periods to settle  Overshoot
+=========  =========  ======================  =================  ===========
+lo_duty_a  slow_cold  0.264 degree            never              0.03 degree
+lo_duty_a  slow_hot   0.294 degree            never              0.94 degree
+lo_duty_a  tt         0.405 degree            never              0
+lo_duty_a  fs_hot     0.270 degree            never              0
+lo_duty_a  fast_cold  0.395 degree            never              0.40 degree
+lo_duty_b  tt         0.646 degree            never              0
+=========  =========  ======================  =================  ===========
+
+The counter now ran at slow_cold, and there the steps settled to within 0.16 degree. But the
+doubled current halved the delay per unit of steering current, so at tt and fs_hot the loop
+became slow (a time constant of about 15 periods) and left 0.25 to 0.4 degree after 40
+periods, while at slow_hot it still rang after the last step. The loop gain of this actuator
+follows the delay per unit of current, which moves by several times across the corners, and
+the pump's leak turns a low gain into a residual.
+
 Earlier forms of the second attempt, all lo_duty_a at tt:
 
 - The counter's spacing sensed through MOS transmission-gate low-passes into a five-transistor
@@ -689,12 +711,14 @@ Earlier forms of the second attempt, all lo_duty_a at tt:
   mirror diode off at the release and the first acquisition overshot by 1.65 degree.
 
 A third attempt can keep the sense and the pump, which settled in 14 to 16 periods at tt and
-fs_hot and left under 0.15 degree. It needs an actuator whose slowest edge at slow_cold stays
-well inside half a period at either end of its range (for example a starved device in
-parallel with a fixed one, so the edge always completes), checked on the receiver alone at
-both ends of its range before the loop is closed. It needs a steering reference with room at
-slow_cold (dm is 0.55 V at 1.08 V and -40 C), less loop gain or one more small pole between vc
-and the steering gate for slow_hot, and a look at the range B current before anything else.
+fs_hot and left under 0.15 degree in the earlier sizing. It needs an actuator whose gain in
+degrees per unit of control holds within a factor of two across the corners, for example a
+delay set by a current that tracks the edge it delays (a replica of the starved stage in the
+bias loop), and whose slowest edge at slow_cold stays well inside half a period at either end
+of its range. That actuator should be checked on the receiver alone at both ends of its range
+and at every corner before the loop is closed. The pump's leak should go too (a cascoded
+mirror output, or a higher pump current against the same CI), so that a low gain only slows
+the loop. The range B current needs a look before anything else.
 
 First attempt
 ~~~~~~~~~~~~~

@@ -14,7 +14,7 @@ xload load_p load_n range_sel vdd vss rload
 xbuf load_p load_n out_p out_n ibias vdd vss sf_buffer
 
 * eight-phase LO
-xlo clk_p clk_n rst_n range_sel ibias lo0_p lo0_n lo45_p lo45_n lo90_p lo90_n lo135_p lo135_n vdd vss lo_gen
+xlo clk_p clk_n rst_n ibias lo0_p lo0_n lo45_p lo45_n lo90_p lo90_n lo135_p lo135_n vdd vss lo_gen
 
 * estimated wire loads outside the drawn cells; the fold nets lie inside them, because
 * gm_array and quad_array abut along the fold pins

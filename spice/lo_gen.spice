@@ -1,9 +1,9 @@
 * Eight-phase LO generator
 
-.subckt lo_gen clk_p clk_n rst_n range_sel vbn lo0_p lo0_n lo45_p lo45_n lo90_p lo90_n lo135_p lo135_n vdd vss
+.subckt lo_gen clk_p clk_n rst_n vbn lo0_p lo0_n lo45_p lo45_n lo90_p lo90_n lo135_p lo135_n vdd vss
 
 * clock receiver
-xrx clk_p clk_n rst_n range_sel vbn q0 qb0 q1 qb1 q2 qb2 q3 qb3 ckp ckn vdd vss clk_rx
+xrx clk_p clk_n vbn ckp ckn vdd vss clk_rx
 
 * reset synchroniser
 * rst_n is sampled on clk_p and the clear is released on the following clk_n edge, so the counter
