@@ -640,17 +640,18 @@ Part                     Value                                       Reason
 Sense gates              0.3/0.15 um stacks, 32 devices              two PMOS and two NMOS gates
                                                                      on every q and qb
 Pump                     MO1, MO2 0.4 um; tail 1.8/1.5 um from vbn   about 9 uA in range A
-Pump mirror              MO3, MO4 4/1 um (16/1 um in the last run)   dm sets the steering
+Pump mirror              MO3, MO4 4/1 um (16/1 um in the slow runs)  dm sets the steering
                                                                      reference
 Integrator               CI 4 x 4 um cmim, about 24 fF               settles in 16 periods at tt
 Starving devices         1.2/0.13 um, four times their diodes        about 24 uA an edge in A
-Steering pair            MA, MB 2/1 um (8/1 um in the last run)      weak inversion
+Steering pair            MA, MB 2/1 um (8/1 um in the slow runs)     weak inversion
 Steering tail            0.6/3 um, doubled in range B                bounds the correction
 Bias filters             CN1, CN0 8 x 8 um cmim                      pump ripple off vn1, vn0
 =======================  ==========================================  ============================
 
-Figures (schematic, lo_duty_a and lo_duty_b with 64-period segments; the range B run was made
-before the pump enable was added):
+Figures (schematic; 64-period segments at tt and fs_hot, 40 at the slow corners, where the
+mirror and the steering pair were the wider ones; the range B run was made before the pump
+enable was added):
 
 =========  =========  ======================  =================  ===========
 Bench      Corner     Settled spacing error   Periods to settle  Overshoot
@@ -667,10 +668,10 @@ for anything from 290 to 530 ps of the 680 ps period, so the pairs left the meas
 window. The starved nodes d and e swung only part of the way (e1 to 0.6 V, d2 to 0.56 V)
 within the 340 ps half period at about 24 uA an edge, so the starving current, not the loop,
 broke the clock. dm sat at 0.55 V there too, low for the steering pair and its tail, and
-widening the mirror (16/1 um) and the steering pair (8/1 um) did not bring the clock back. At slow_hot the
-loop rang with a period of about 40 clock periods, and the clock's high time moved by about
-30 ps from one period to the next, which is the pump's ripple on vc reaching the starving
-currents through the 8 x 8 um filters. lo_duty_b took 239 s of CPU at tt, three times the plain
+widening the mirror (16/1 um) and the steering pair (8/1 um) did not bring the clock back. At
+slow_hot the loop rang with a period of about 40 clock periods, and the clock's high time moved
+by about 30 ps from one period to the next, which is the pump's ripple on vc reaching the
+starving currents through the 8 x 8 um filters. lo_duty_b took 239 s of CPU at tt, three times the plain
 receiver's run, because the pump and the starved edges hold the step down. lo_a, lo_b, hr_a and
 hr_b were not run with this corrector, so its supply current and its recovery after a clock stop
 are not known. By its bias legs it would draw about 40 uA in range A and 10 uA in range B, the
@@ -698,13 +699,14 @@ periods, while at slow_hot it still rang after the last step. The loop gain of t
 follows the delay per unit of current, which moves by several times across the corners, and
 the pump's leak turns a low gain into a residual.
 
-Earlier forms of the second attempt, all lo_duty_a at tt:
+Earlier forms of the second attempt, all at tt and in lo_duty_a unless said:
 
 - The counter's spacing sensed through MOS transmission-gate low-passes into a five-transistor
   OTA with 10 um x 1 um inputs read 0.36 degree settled and 1.41 degree of overshoot. The
   input pair's 50 fF made the sense pole about 18 ns with 300 kohm, and a smaller resistor made
   a ripple that swung the pair past its linear range, so the loop was both slow and underdamped.
-- The charge pump with overlapping gates read a 0.9 degree offset, because the tail split by
+- The charge pump with overlapping gates settled 0.9 degree off (a 40 ns exploration deck on
+  the same fixture, read from the q crossings), because the tail split by
   the drain levels while both gates were high. With the high-threshold buffers and no cascodes
   the residual was +-0.36 degree, the leak described above.
 - Stopping the pump tail until the counter ran, instead of holding both gates high, left the
