@@ -13,7 +13,7 @@ vbn cm bbn_s 0
 * sources, so that nothing holds the time step down while the clock stands.
 .param thold = 2u
 .param nrun = 49
-.param nmid = 4
+.param nmid = 2
 .param tstart = {tclk/2}
 .param tp0 = {tstart + tedge/2}
 .param thigh = {tstart + nrun*tclk}
@@ -91,11 +91,11 @@ option numdgt=10
 save rst_n xdut.xlo.ckp xdut.xlo.ckn xdut.lo0_p xdut.lo0_n xdut.lo45_p xdut.lo45_n xdut.lo90_p xdut.lo90_n
 + xdut.lo135_p xdut.lo135_n vdd#branch
 
-* releases and stops, to tend + 44.5 tclk (written out, as $& keeps six digits). The states are
+* releases and stops, to tend + 2.5 tclk (written out, as $& keeps six digits). The states are
 * judged against the rails and mid-rail only, so a looser reltol serves here. The step grows
 * freely while the clock stands.
 option reltol=5e-3
-tran 10p 4.495e-06 0 100n
+tran 10p 4.275e-06 0 100n
 let idd = -vdd#branch
 let ckp = v(xdut.xlo.ckp)
 let ckn = v(xdut.xlo.ckn)

@@ -207,9 +207,10 @@ notes. The drawn gm_array and quad_array are simulated extracted in every bench.
      - serious
      - A duty corrector in clk_rx. Two designs were tried and neither holds every corner yet
        (design notes, "Duty corrector"), so the receiver has none and the duty rows stand open.
-     - Run: lo_duty_a and lo_duty_b step the duty 49, 51, 49% at every corner (duty_spacing,
-       duty_settle and duty_overshoot rows); hr_a at fs_hot at 49% and 51% (hr3_a_duty,
-       hr5_a_duty); lo_offset_a over 20 samples (duty_residual_mismatch_a). All in pending.
+     - Make: duty runs lo_duty_a and lo_duty_b, which step the duty 49, 51, 49% at every corner
+       (duty_spacing, duty_settle and duty_overshoot rows), hr_a at fs_hot at 49% and 51%
+       (hr3_a_duty, hr5_a_duty) and lo_offset_a over 20 samples (duty_residual_mismatch_a). The
+       rows join the sign-off with the corrector; the part stands in pending.
    * - 28
      - bb_cm was 94 mV at slow_cold, so a full-scale input with bb_cm 50 mV low needed a baseband
        pin below ground.
@@ -312,7 +313,8 @@ notes. The drawn gm_array and quad_array are simulated extracted in every bench.
      - moderate
      - Sense devices of 10 um2 and a bounded control in the corrector designs; neither design
        holds every corner yet.
-     - Run: duty_residual_mismatch_a over 20 samples; lo_a and lo_b stop and restart the clock.
+     - Make: duty (duty_residual_mismatch_a over 20 samples, and the LO benches with a restart
+       segment after each clock stop).
    * - 42
      - Parallel strips that halve range A's load give range B 284 ohm in place of 556 ohm.
      - moderate
