@@ -311,8 +311,8 @@ The model's rows come from model_a, model_b, model_match_a and model_match_b, ea
 the Verilog-A model again to block runs of the extracted core at its own corner. The LO pair
 spacing and the clock edges needed to join the sequence from 0100 are not rows of the sign-off,
 and they were not run on this design. The clock duty rows (duty_spacing, duty_settle,
-duty_overshoot, duty_residual_mismatch_a, hr3_a_duty and hr5_a_duty) stand open and were not
-part of the sign-off run, because the receiver has no duty corrector yet.
+duty_overshoot, duty_residual_mismatch_a, hr3_a_duty and hr5_a_duty) are not part of the
+sign-off, because the receiver has no duty corrector yet. They run by ``make duty``.
 
 Supply current
 --------------

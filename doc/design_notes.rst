@@ -597,7 +597,8 @@ The counter clocks flip-flops 0 and 2 on ckp and 1 and 3 on ckn, so a differenti
 0.2 degree allocation leaves 50 +- 0.22%. clk_rx is to correct the duty of its own outputs.
 The receiver in the design has no corrector yet. Two have been tried. Both met their rows in
 range A at tt and fs_hot and failed elsewhere, so each was taken out again and the duty rows
-stand open. Their schematics are in the history of this branch.
+stand open. Their schematics are in the repository's history. The rows are kept in
+benches/duty.toml and run by ``make duty``, outside the sign-off, until a corrector is built.
 
 Second attempt
 ~~~~~~~~~~~~~~
@@ -828,9 +829,12 @@ periods until the 45 and 135 degree pairs stay within 0.2 degree, and the oversh
 Steps of 20 ps moved the spacing by up to 0.8 ps in the forced run of lo_a, so these figures
 carry about 0.1 degree of solver error. hr_a at duty other than 0.5 opens its window 10 IF
 periods in, after the 40 periods the loop may take. With 40-period segments a loop that needs
-41 to 64 periods reads as never settled, although the row allows 64. lo_a and lo_b now run the clock for an IF
-period between their stops and 44 periods after the last, and print the spacing error of the
-first IF period after each restart and of the last two periods. These come from the sweep's
+41 to 64 periods reads as never settled, although the row allows 64. lo_duty_a and lo_duty_b
+feed the fold nodes from ideal sources, as the first LO benches did, so they must run on the
+real transconductor before their rows join the sign-off (design review, case 26). make duty also
+runs lo_restart_a and lo_restart_b, copies of lo_a and lo_b that run the clock for an IF period
+between their stops and 44 periods after the last, and print the spacing error of the first IF
+period after each restart and of the last two periods. lo_a and lo_b keep their shorter run. These come from the sweep's
 coarse steps: with the plain receiver at 50% lo_a at tt read 1.54 degree for the first edges
 and 0.25 degree settled, so only their change means anything.
 

@@ -100,9 +100,13 @@ of the 20 samples. The run ends SIGNOFF OPEN with 55 of its 57 rows met.
 | hr3_mismatch_a_stretch, hr3_mismatch_b_stretch | HR3, worst of the 20 mismatch samples, range A and B (stretch) | at least 50 dBc | | 38.9, 36.8 dBc (sample 2), missed | hr_a, hr_b |
 | op1db_a, op1db_b | Output 1 dB compression, output sideband peak differential, model, range A and B (stretch) | printed | 191, 145 mV | | model_a, model_b |
 
-The clock duty rows (duty_spacing, duty_settle, duty_overshoot, duty_residual_mismatch_a,
-hr3_a_duty and hr5_a_duty) stand open and were not part of this run, because the receiver has
-no duty corrector yet (design notes, "Duty corrector").
+The receiver has no duty corrector yet, so the clock must hold its differential duty within
+50 +- 0.2%. Two corrector designs met their rows at some corners and broke the LO at others and
+were taken out (design notes, "Duty corrector"), and the part stands in `signoff/pending`. Its
+rows (duty_spacing, duty_settle, duty_overshoot, duty_residual_mismatch_a, hr3_a_duty and
+hr5_a_duty) are kept in benches/duty.toml and run by `make duty`, not by the sign-off, until it
+is built. Without a corrector the LO spacing moves by 0.89 degree at 49% duty, and hr_a at
+fs_hot reads HR3 37.3 dBc there.
 
 The fold sinks of range A leave saturation at slow_hot in this run, at full scale (-47.6 mV,
 margin_sink_a) and in the dips at each commutation with the harmonic benches' 100 mV input
@@ -191,6 +195,7 @@ make mismatch-dc    # the transconductor cells' weights and offsets over 300 mis
 make mismatch-300   # HR3 and HR5 over 300 mismatch samples at tt, the worst, median and count under 32 dBc, doc/hr_mismatch.png
 make im3-transistor # range A two-tone IM3 on the transistors at the model's worst corner
 make cg-sweep       # conversion gain at tt with the tone at 1, 2, 4 and 8 x IF/32, writes doc/cg_sweep.png
+make duty           # the clock duty records: duty steps, settling, offset over 20 samples and hr_a at 49 and 51%
 make datasheet-png  # the datasheet's curves from a run (DATASHEET_RUN, by default the sign-off run of make check)
 ```
 
