@@ -1010,7 +1010,7 @@ layout/reduce.py used to merge every finger on the same nets into one device, so
 mismatch per instance from its area, so the merged device understated the spread of the sum.
 The fingers are now split into as many devices as the schematic has instances on those nets,
 each with its share of width and junction area, and a device the schematic does not have stops
-the build. gm_array went from 36 merged MOS devices to 249. On hr_a at tt the run took 78 s
+the build. gm_array went from 21 merged MOS devices to 249. On hr_a at tt the run took 78 s
 against 60 s, and the nominal HR3 and HR5 moved from 46.4 and 50.0 dBc to 46.0 and 49.4 dBc,
 because the kit's length-of-diffusion terms follow the finger count of each device. Grounding
 the 1565 coupling capacitors under 0.1 fF (43 fF in all) saved nothing, so the time is in the
