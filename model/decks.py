@@ -7,7 +7,8 @@ from model.spice import ROOT
 
 # ngspice reads $ROOT from the environment, which model.spice sets
 FIXTURE = ".include $ROOT/benches/mixer_fixture.spice"
-CLOCK = ".include $ROOT/benches/clock.spice"
+# the model's block runs take the clock at 50% duty
+CLOCK = ".param duty = 0.5\n.include $ROOT/benches/clock.spice"
 
 # Input sweeps of the transconductor and of the output path reach past the 200 mV full scale, so
 # that the model's compression point lies inside its curves.
