@@ -46,8 +46,8 @@ JOIN_EDGES = 2
 
 # Input
 
-def read_table(path):
-    table = spectrum.read_table(path, COLUMNS)
+def read_table(path, columns=COLUMNS):
+    table = spectrum.read_table(path, columns)
     step = np.diff(table["time"])
     if len(step) < 1:
         raise MeasurementError(f"{path} holds {len(step) + 1} data rows, too few for a transient")
@@ -285,18 +285,20 @@ def spacing_errors(table, begin, end, fif):
     if len(reference) < 2:
         raise MeasurementError("pair lo0 has fewer than two crossings in the spacing window")
 
-    errors = {}
-    for k in range(1, len(PAIRS)):
-        times, senses = pair_crossings(table, k)
-        offsets = []
-        for at, sense in zip(reference, directions):
-            ideal = at + k * period / 8
-            near = times[(senses == sense) & (np.abs(times - ideal) < period / 16)]
-            if len(near) != 1:
-                raise MeasurementError(f"pair {PAIRS[k]} has {len(near)} crossings near {ideal * 1e9:.4f} ns")
-            offsets.append(near[0] - ideal)
-        errors[PAIRS[k]] = float(np.mean(offsets))
-    return errors
+    return {PAIRS[k]: pair_offset(table, k, reference, directions, period) for k in range(1, len(PAIRS))}
+
+
+def pair_offset(table, k, reference, directions, period):
+    """Mean time of pair k's crossings against k x T_IF/8 after each lo0 crossing in reference, in s."""
+    times, senses = pair_crossings(table, k)
+    offsets = []
+    for at, sense in zip(reference, directions):
+        ideal = at + k * period / 8
+        near = times[(senses == sense) & (np.abs(times - ideal) < period / 16)]
+        if len(near) != 1:
+            raise MeasurementError(f"pair {PAIRS[k]} has {len(near)} crossings near {ideal * 1e9:.4f} ns")
+        offsets.append(near[0] - ideal)
+    return float(np.mean(offsets))
 
 
 def restart_errors(table, begin, end, fif):
@@ -310,18 +312,7 @@ def restart_errors(table, begin, end, fif):
     reference, directions = reference[inside], directions[inside]
     if not len(reference):
         raise MeasurementError(f"pair lo0 does not cross between {begin * 1e9:.3f} and {end * 1e9:.3f} ns")
-    worst = 0.0
-    for k in range(1, len(PAIRS)):
-        times, senses = pair_crossings(table, k)
-        offsets = []
-        for at, sense in zip(reference, directions):
-            ideal = at + k * period / 8
-            near = times[(senses == sense) & (np.abs(times - ideal) < period / 16)]
-            if len(near) != 1:
-                raise MeasurementError(f"pair {PAIRS[k]} has {len(near)} crossings near {ideal * 1e9:.4f} ns")
-            offsets.append(near[0] - ideal)
-        worst = max(worst, abs(float(np.mean(offsets))) * 360 * fif)
-    return worst
+    return max(abs(pair_offset(table, k, reference, directions, period)) * 360 * fif for k in range(1, len(PAIRS)))
 
 
 def mean_current(table, start, end):

@@ -24,14 +24,7 @@ START = 4
 
 
 def read_table(path):
-    table = lo.spectrum.read_table(path, COLUMNS)
-    step = np.diff(table["time"])
-    if len(step) < 1:
-        raise MeasurementError(f"{path} holds too few rows for a transient")
-    if np.any(step < 0):
-        raise MeasurementError(f"{path} time axis runs backwards")
-    keep = np.concatenate((step > 0, [True]))
-    return {name: values[keep] for name, values in table.items()}
+    return lo.read_table(path, COLUMNS)
 
 
 def spacing_series(table, fif, begin=0.0):
