@@ -101,9 +101,9 @@ fs_hot       fs           1.08 V, 105 C                                     typi
      - Command
      - Output folder
    * - sign-off
-     - ``.ci/run`` from a fresh clone of commit 0f5537e, which runs ``make spectrum`` and then
+     - ``.ci/run`` from a fresh clone of commit 2acf74a, which runs ``make spectrum`` and then
        ``make check``. ``make check`` ends with ``signoff run signoff/azohrmixer.toml``, every
-       bench at its rows' corners. It took 1666 s of wall time and 155 CPU minutes on 8 cores
+       bench at its rows' corners. It took 1510 s of wall time and 153 CPU minutes on 8 cores
      - build/signoff/azohrmixer of that clone
    * - gain sweep
      - ``make cg-sweep``, cg_a and cg_b at tt with the tone at 1, 2, 4 and 8 x IF/32, run on the

@@ -887,7 +887,7 @@ tt (model_match_a and model_match_b), and its sidebands lie 12 and 3 degrees fro
 The output path's .ac first drove its test current into cell A's fold nodes, so the fit took the
 fold capacitance's pole as if the fold nodes carried the IF, which they do not: they carry the
 baseband. The test current now goes into the load nodes. The sideband phases then agree within
-4.6 degrees in range A, but the gains agree less well. On the core of the CI run of 0f5537e the
+4.6 degrees in range A, but the gains agree less well. On the core of the CI run of 2acf74a the
 model reads 0.71 dB (A) and 0.54 dB (B) above the transistors, where the same core with the
 fold-node injection read 0.29 and 0.03 dB below them. So the fold-node pole had stood in, by
 chance, for a loss that the transistors show at the fold nodes during each commutation and the
@@ -1093,3 +1093,24 @@ a slow machine. In the second run hr_b took 3353 s over its 25 runs (5 corners a
 samples), hr_a 1962 s, cg_a and cg_b 2510 s, lo_a and lo_b 1057 s, the four model benches
 947 s and the flow 151 s. The harmonic benches are the place to cut next, for example hr_b at
 the gain benches' tolerances once its HR figures are shown to hold within 0.1 dB.
+
+This stop added the interface repairs and split the extracted devices per schematic instance.
+A CI run from a fresh clone of commit 2acf74a (``make spectrum`` and ``make check``, with nothing
+else on the machine) took 1510 s of wall time and 153 CPU minutes on 8 cores, over the 150 that
+a 2-core machine allows and over the 120 we aimed for before the quadrature mode. An earlier run
+of the same benches with other jobs on the machine took 155. From the run folders' times, hr_b
+took 2751 s over its 25 runs, hr_a 1530 s, cg_b 1338 s, cg_a 826 s, lo_b 531 s, lo_a 280 s, the
+four model benches 821 s, the margin benches 245 s and the flow 78 s. The split devices cost
+about 30% on every whole-mixer bench (hr_a at tt, 78 s against 60 s). The cuts we tried were
+worth less than that:
+
+- hr_b at the gain benches' tolerances moved HR by up to 12 dB (section "Harmonic benches at the
+  gain benches' tolerances"), so it was not taken.
+- cg_b with its step limit doubled (T/64) saved 10% of the run (334 s against 370 s at tt, both
+  with other runs on the machine) and moved the gains by 0.017 dB, too little to be worth a new
+  reference.
+- The duty benches and the LO restart runs would add about 25 CPU minutes; they run by
+  ``make duty`` until a duty corrector exists.
+
+The next cut has to come from the step count of the harmonic benches, whose time goes to the
+clock and LO edges, with a reference study that fixes their numerical error first.

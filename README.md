@@ -33,7 +33,7 @@ doc/design_review.rst the cases found in the plan and in the first cut.
 
 ## Results
 
-Every figure in this section comes from one CI run of commit 0f5537e: `.ci/run` from a fresh
+Every figure in this section comes from one CI run of commit 2acf74a: `.ci/run` from a fresh
 clone, which runs `make spectrum` and then `make check`, whose last step is `signoff run
 signoff/azohrmixer.toml`. In that run the transconductor and the quads are simulated extracted
 from their drawn layouts (Magic's extraction with the fingers of each device merged per
@@ -137,7 +137,7 @@ ratios against 17/12 and 1 and the LO lines' capacitance to out_p and out_n. gm_
 
 The spectrum above is the differential output of hr_a at typical from a run of an earlier
 design (the picture dates from commit 8b24f08), written by `measure/plot.py`. In the CI run of
-0f5537e, `make spectrum` drew the same plot of this design in build/ and printed HR3 45.2 dBc
+2acf74a, `make spectrum` drew the same plot of this design in build/ and printed HR3 45.2 dBc
 and HR5 49.9 dBc. The 7th and 9th harmonics are the ones an eight-step sine keeps.
 
 ## Ports
@@ -202,7 +202,7 @@ make datasheet-png  # the datasheet's curves from a run (DATASHEET_RUN, by defau
 `make check` ends with the verdict of `signoff run signoff/azohrmixer.toml`. Only its last line
 SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed, with
 its reason, in `signoff/pending`, which CI prints. `.ci/run` checks the tools and runs the same
-two commands. The CI run of commit 0f5537e in "Results" took 1666 s of wall time and 155 CPU
+two commands. The CI run of commit 2acf74a in "Results" took 1510 s of wall time and 153 CPU
 minutes on 8 cores, over the 150 CPU minutes that CI allows on a 2-core machine (design notes,
 "Run times").
 
