@@ -450,24 +450,21 @@ Curves
 .. figure:: hr_a_spectrum.png
 
    Differential output of hr_a at tt (range A at 367.6 MHz, 100 mV DC input), level of each
-   IF harmonic. Run of an earlier design (the picture dates from commit 8b24f08), extracted
-   core.
+   IF harmonic. Sign-off run of commit 2acf74a, extracted core, drawn by
+   ``make datasheet-png``.
 
 .. figure:: hr_b_spectrum.png
 
-   The same for hr_b (range B at 50 MHz). Run of hr_a and hr_b at the five corners on the
-   design of commit b5fcd41, extracted core, drawn by ``make datasheet-png``.
+   The same for hr_b (range B at 50 MHz), from the same run.
 
-The 7th and 9th harmonics (and the 15th) are the ones an eight-step sine keeps. In the corners
-run of the design of commit b5fcd41 they read -25.4 and -30.3 dBc in range A and -18.5 and
--21.9 dBc in range B, and the even harmonics stayed below -58 dBc. The sign-off run of this
-design keeps no spectrum levels beyond HR3 and HR5.
+The 7th and 9th harmonics (and the 15th) are the ones an eight-step sine keeps, and the
+pictures show them with the even harmonics far below.
 
 .. figure:: hr_corners.png
 
-   HR3 and HR5 of both ranges at the five corners, with the specification's 40 dBc. Corners
-   run of the design of commit b5fcd41, extracted core, drawn by ``make datasheet-png`` from
-   the run's values.csv. The Performance table gives this design's figures.
+   HR3 and HR5 of both ranges at the five corners, with the specification's 40 dBc. Sign-off
+   run of commit 2acf74a, extracted core, drawn by ``make datasheet-png`` from the run's
+   values.csv.
 
 .. figure:: cg_sweep.png
 
@@ -483,12 +480,10 @@ falls by 0.1 dB from IF/32. In range B both stay within 0.03 dB of their value a
    Left: the weaker output sideband against the amplitude of a baseband tone at IF/32, with the
    small-signal gain dashed, range A and B at tt. Right: the output about the IF with two
    baseband tones of 100 mV peak each, range A at tt. Model, from the sign-off run of commit
-   b5fcd41, drawn by ``make datasheet-png`` from the model benches' run folders.
+   2acf74a, drawn by ``make datasheet-png`` from the model benches' run folders.
 
-In the sign-off run of this design the model compresses by 1 dB at an output sideband of
-191 mV peak in range A and 145 mV in range B, and reads an IM3 of -45.3 dBc at tt. The curves
-above, from the run of commit b5fcd41, show 167 mV, 141 mV and -45.6 dBc, with the second-order
-products below -80 dBc.
+In that run the model compresses by 1 dB at an output sideband of 191 mV peak in range A and
+145 mV in range B, and reads an IM3 of -45.3 dBc at tt.
 
 Layout
 ------

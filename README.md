@@ -105,8 +105,9 @@ The receiver has no duty corrector yet, so the clock must hold its differential 
 were taken out (design notes, "Duty corrector"), and the part stands in `signoff/pending`. Its
 rows (duty_spacing, duty_settle, duty_overshoot, duty_residual_mismatch_a, hr3_a_duty and
 hr5_a_duty) are kept in benches/duty.toml and run by `make duty`, not by the sign-off, until it
-is built. Without a corrector the LO spacing moves by 0.89 degree at 49% duty, and hr_a at
-fs_hot reads HR3 37.3 dBc there.
+is built. Single runs of its benches on this design (`signoff sim benches/duty.toml`, schematic
+receiver, extracted core) read a spacing error of 0.89 degree at 49% duty in lo_duty_a at tt, and
+HR3 of 37.3 dBc at 49% and HR5 of 42.8 dBc at 51% in hr_a at fs_hot.
 
 The fold sinks of range A leave saturation at slow_hot in this run, at full scale (-47.6 mV,
 margin_sink_a) and in the dips at each commutation with the harmonic benches' 100 mV input
@@ -135,10 +136,9 @@ ratios against 17/12 and 1 and the LO lines' capacitance to out_p and out_n. gm_
 
 ![Range A output spectrum at typical](doc/hr_a_spectrum.png)
 
-The spectrum above is the differential output of hr_a at typical from a run of an earlier
-design (the picture dates from commit 8b24f08), written by `measure/plot.py`. In the CI run of
-2acf74a, `make spectrum` drew the same plot of this design in build/ and printed HR3 45.2 dBc
-and HR5 49.9 dBc. The 7th and 9th harmonics are the ones an eight-step sine keeps.
+The spectrum above is the differential output of hr_a at typical in the CI run of 2acf74a,
+drawn by `measure/plot.py` (`make datasheet-png`; `make spectrum` draws the same plot of a fresh
+run in build/). The 7th and 9th harmonics are the ones an eight-step sine keeps.
 
 ## Ports
 
