@@ -1098,7 +1098,10 @@ This stop added the interface repairs and split the extracted devices per schema
 A CI run from a fresh clone of commit 2acf74a (``make spectrum`` and ``make check``, with nothing
 else on the machine) took 1510 s of wall time and 153 CPU minutes on 8 cores, over the 150 that
 a 2-core machine allows and over the 120 we aimed for before the quadrature mode. An earlier run
-of the same benches with other jobs on the machine took 155. From the run folders' times, hr_b
+of the same benches with other jobs on the machine took 155, and a later one of commit 3320ee4
+(the same benches and figures, after a refactor of the LO measurements and documents) took
+1846 s of wall time and 189 CPU minutes with nothing else of ours running, so the figure moves
+by a fifth between runs of one design. From the run folders' times, hr_b
 took 2751 s over its 25 runs, hr_a 1530 s, cg_b 1338 s, cg_a 826 s, lo_b 531 s, lo_a 280 s, the
 four model benches 821 s, the margin benches 245 s and the flow 78 s. The split devices cost
 about 30% on every whole-mixer bench (hr_a at tt, 78 s against 60 s). The cuts we tried were

@@ -203,8 +203,9 @@ make datasheet-png  # the datasheet's curves from a run (DATASHEET_RUN, by defau
 SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed, with
 its reason, in `signoff/pending`, which CI prints. `.ci/run` checks the tools and runs the same
 two commands. The CI run of commit 2acf74a in "Results" took 1510 s of wall time and 153 CPU
-minutes on 8 cores, over the 150 CPU minutes that CI allows on a 2-core machine (design notes,
-"Run times").
+minutes on 8 cores, and a run of commit 3320ee4 with the same figures 1846 s and 189 CPU
+minutes, both over the 150 CPU minutes that CI allows on a 2-core machine (design notes, "Run
+times").
 
 ## Layout of the repository
 
