@@ -69,7 +69,8 @@ Baseband source            200 ohm on each of bb_p and bb_n
 Load                       0.3 pF on each of out_p and out_n (the next mixer's input)
 range_sel                  static, low for range A and high for range B
 rst_n                      low for at least one clock period. It may rise at any point of the clock
-                           period, and the counter then starts from 1000 on the second clk_p edge
+                           period. The counter then starts from 1000 on the second clk_p edge after
+                           it, or on the first when rst_n rises just after a clk_p edge
 =========================  ==========================================================================
 
 Performance

@@ -53,7 +53,7 @@ def clock(count, stops=()):
 
 
 def start_edge(edges, kinds, release):
-    """The edge the synchroniser starts the counter on: the second clk_p edge after the release."""
+    """The start edge for a release clear of any clk_p edge: the second clk_p edge after it."""
     rises = np.nonzero((edges > release) & (kinds > 0))[0]
     return int(rises[1])
 

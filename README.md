@@ -148,7 +148,7 @@ run in build/). The 7th and 9th harmonics are the ones an eight-step sine keeps.
 | bb_p, bb_n | input | Baseband, 200 mV peak differential full scale. The driver's common-mode loop must hold their common mode at bb_cm within 50 mV either way; the benches drive each side through 200 ohm |
 | bb_cm | output | Common-mode reference for the baseband driver, at least 200 mV at every corner. It is a node of 90 to 340 kohm for the drivers' loops to sense with MOS gates: up to 2 pF and 20 nA of leakage either way move it by at most 10 mV |
 | clk_p, clk_n | input | LO clock at four times the IF, rail to rail, differential duty within 50 +- 0.2%. Each 1% of duty error moves the 45 and 135 degree pairs by 0.9 degree of the IF, and the receiver does not correct it yet (design notes, "Duty corrector"); the benches drive each side through 50 ohm with 10 to 90% edges of 6% of the period |
-| rst_n | input | Asynchronous. Low holds the counter at 0000 and must stay low for at least one clock period. It may rise at any point of the clock period; the counter then starts from 1000 on the second clk_p edge |
+| rst_n | input | Asynchronous. Low holds the counter at 0000 and must stay low for at least one clock period. It may rise at any point of the clock period. The counter then starts from 1000 on the second clk_p edge after it, or on the first when rst_n rises just after a clk_p edge |
 | range_sel | input | Static. Low selects range A, high selects range B |
 | ibias | input | 50 uA into a diode-connected NMOS, drawn from vdd, so the supply current counts it |
 | out_p, out_n | output | IF output of the source followers, for a load of 0.3 pF each |
